@@ -1,0 +1,26 @@
+pdown: rail current in power-down, DC-fed rail, no carrier
+.include $ROOT/benches/parts/loads.inc
+.include $ROOT/benches/parts/match.inc
+.include $ROOT/ip/haawakefront.spice
+
+Vrail supply 0 {vdd}
+Rrail supply vrect 10
+Rsource src 0 50
+Xmatch src rf pimatch
+Rpd vrect pd 10k
+Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
+Xbaseband vldo 0 baseband_load
+Xrst_load rst_n vldo 0 logic_load
+Xdout_load dout vldo 0 logic_load
+
+* Currents come from a transient, because a failed operating point falls back to one silently
+.control
+save i(Vrail) v(vldo)
+tran 10n 20u
+meas tran irail avg i(Vrail) from=10u to=20u
+meas tran vldo_end find v(vldo) at=20u
+let ipd_na = -irail*1e9
+echo "ipd_na = $&ipd_na"
+echo "vldo_pd_v = $&vldo_end"
+.endc
+.end

@@ -1,0 +1,35 @@
+rf_decode: whole macro decoding a PIE frame from the 50 ohm source
+.param pin_dbm=-6 depth=0.8 rail0=1.8
+.include $ROOT/benches/parts/source.inc
+.include $ROOT/benches/parts/loads.inc
+.include $ROOT/benches/parts/match.inc
+.include $ROOT/ip/haawakefront.spice
+.include $ROOT/tests/cases/rf_decode_frame.inc
+
+Xsource src notch 0 rf_source pin_dbm={pin_dbm} depth={depth}
+Xmatch src rf pimatch
+Xpd pd pdwave vrect 0 pd_driver
+Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
+Xbaseband vldo 0 baseband_load
+Xrst_load rst_n vldo 0 logic_load
+Xdout_load dout vldo 0 logic_load
+
+* START
+* The rail starts at the lowest loaded level that the multiplier is budgeted to hold at -6 dBm, everything else empty.
+* The store's inner plate node is set too, because the kit's cap_cmim puts 55 mohm in front of it.
+.ic v(vrect)={rail0} v(xmacro.xcstore.1)={rail0}
+
+* A carrier cycle needs about 20 accepted points, and a tighter step control triples the run time for 0.2% on the envelope
+.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
+
+.control
+save v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
+tran 5n 75u 0 65p uic
+linearize v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata rf_decode.dat v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
+rusage totiter traniter tranpoints cputime
+.endc
+.end

@@ -1,0 +1,73 @@
+* Start-up of reference, LDO and POR: slow rail ramp, power-down release, power-down pulse
+
+.option method=gear reltol=1e-4
+
+* RAIL AND POWER-DOWN
+vrail rail 0 pwl(0 0 100u {vdd})
+rrail rail vrect 10
+xstore vrect 0 cap_cmim w=632u l=632u
+vpd pdin 0 pwl(0 0 130u 0 130.01u {vdd} 150u {vdd} 150.01u 0 200u 0 200.01u {vdd} 203u {vdd} 203.01u 0)
+rpd pdin pd 1k
+
+* BLOCKS
+xref vrect pd vref ib_ldo ib_por ib_dem 0 reference
+xldo vrect vref ib_ldo pd vldo 0 ldo
+xpor vldo pd ib_por rst_n 0 por
+
+* LOADS
+rload vldo 0 220k
+cload vldo 0 100p
+rdem vldo ib_dem 100k
+xload load_y rst_n vldo 0 sg13g2_inv_1
+crst rst_n 0 20f
+
+.control
+set num_threads=1
+save v(vrect) v(vref) v(vldo) v(rst_n)
+tran 20n 230u 0 50n
+
+* settled values before power-down and before the pulse
+meas tran vref_ramp find v(vref) at=129u
+meas tran vref_rel find v(vref) at=199u
+meas tran vldo_rel find v(vldo) at=199u
+
+* reference after the rail passes 1.5 V
+meas tran vrail_end find v(vrect) at=129u
+let vth15 = vrail_end - 0.01
+if vth15 > 1.5
+  let vth15 = 1.5
+end
+let t15 = vecmin(time + (v(vrect) lt vth15))
+let ramp_win = (time ge t15)*(time le 129e-6)
+let ramp_bad = abs(v(vref) - vref_ramp) gt 0.02*vref_ramp
+let t_ramp = vecmax(time*ramp_win*ramp_bad) - t15
+if t_ramp < 0
+  let t_ramp = 0
+end
+
+* reference after power-down release
+let rel_win = (time ge 150e-6)*(time le 199e-6)
+let rel_bad = abs(v(vref) - vref_rel) gt 0.02*vref_rel
+let t_rel = vecmax(time*rel_win*rel_bad) - 150e-6
+if t_rel < 0
+  let t_rel = 0
+end
+let t_start_us = 1e6*max(t_ramp, t_rel)
+echo "t_start_us = $&t_start_us"
+
+* LDO within 2% and staying, POR release
+let ldo_bad = abs(v(vldo) - vldo_rel) gt 0.02*vldo_rel
+let t_ldo_us = 1e6*(vecmax(time*rel_win*ldo_bad) - 150e-6)
+echo "t_ldo_us = $&t_ldo_us"
+let t_por_us = 1e6*(vecmin(time + (v(rst_n) lt 0.5*v(vldo)) + (time lt 150e-6)) - 150e-6)
+echo "t_por_us = $&t_por_us"
+
+* RST_N low during the pulse and back afterwards
+let pulse_min = vecmin(v(rst_n) + 10*((time lt 200.5e-6) + (time gt 203e-6)))
+let rst_pulse_low = pulse_min lt 0.1*vldo_rel
+echo "rst_pulse_low = $&rst_pulse_low"
+meas tran rst_end find v(rst_n) at=229u
+let rst_back = rst_end gt 0.9*vldo_rel
+echo "rst_back = $&rst_back"
+.endc
+.end

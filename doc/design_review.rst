@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification, the plan and the locked
+limits, and working concrete cases through it by hand. Nothing was simulated in the review itself.
+Each finding below was fixed in the plan or the circuit, and no limit was eased. The last column names
+the bench, row or test that now covers the case. A run named there is a row of
+``signoff/haawakefront.toml`` unless it says otherwise, and its present result is in the README's table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Multiplier n-wells tied to the anode forward-bias the drain junction in every reverse
+       half-cycle, passing tens of uA to the substrate, so the rail cannot reach 1.8 V at -6 dBm.
+     - Each n-well is tied to its own cathode (gate-drain node). Junction areas are given.
+     - rf_decode at slow, -6 dBm (decode_low, ldo_low)
+   * - R2
+     - high
+     - The doubler's envelope spans about 0.6 to 1.9 V over the input span, so the trip level
+       leaves a PMOS pair's input range on a 1.045 V supply at +10 dBm.
+     - An rhigh divider scales ENV into the comparator's range and sets its fall time. The
+       comparator has a PMOS input pair.
+     - comparator bench at the FILT levels of both span ends; rf_decode decode_high and
+       decode_sensitivity
+   * - R3
+     - high
+     - The averaging node drifts over the frame and +10 dBm edges are compressed by the
+       multiplier and clamp, so pulse widths miss 0.3 us.
+     - Averaging time constant of at least 100 us with a tap for the frame mean; 0.2 us notch
+       edges; budget terms for drift and compression.
+     - rf_decode pulse_low and pulse_high; model_pulse and model_agreement (model not built yet)
+   * - R4
+     - high
+     - A reference resting on one threshold moves 3.7 to 7.5% at the corners, so VLDO leaves
+       its 5% window before any offset or ripple.
+     - VREF rests on a difference of two thresholds; VREF is printed by the LDO bench.
+     - ldo_dc (prints VREF) at every corner; ldo_mismatch; ldo_low and ldo_high
+   * - R5
+     - high
+     - +10 dBm notches step the rail by about 0.15 V within 0.5 us; with a supply gain near 1
+       above the loop bandwidth VLDO moves by about 11%.
+     - Capacitor from the pass gate to VRECT; rail steps in the ripple budget.
+     - ldo_loop (0.3 V, 0.2 us rail step); rf_decode ldo_high
+   * - R6
+     - high
+     - Breaking the LDO loop at the pass gate removes the Miller and gate load from the
+       amplifier output and misreads the phase margin.
+     - Double injection at the divider node with loading kept, checked by a load step.
+     - ldo_loop (ldo_stability)
+   * - R7
+     - medium
+     - A demodulator that becomes valid only at 24 us still passed the wake row, which was taken
+       from VLDO and RST_N alone.
+     - Delimiter edge at 19.5 us after release; the delimiter width is judged like every pulse;
+       t_wake includes DOUT agreeing with the carrier.
+     - rf_decode wake_low and wake_high; tests/test_measure.py, late-valid demodulator case
+   * - R8
+     - medium
+     - PD had no path to the POR, so a 3 us PD pulse left RST_N high while the comparator ran
+       unbiased.
+     - PD port on the POR with hv pull-downs on RST_N and the delay node.
+     - startup bench, PD pulse case (rst_pulse_low)
+   * - R9
+     - medium
+     - A 2.6 V clamp knee reaches 2.97 to 3.05 V at slow and cold with 2 mA, and leaks about
+       70 nA at 1.8 V at fast and hot.
+     - Knee near 2.5 V at typical, shunt overdrive at most 0.1 V for 2 mA at slow.
+     - rf_decode rail_high at slow; pdown at fast, 0 and 70 C
+   * - R10
+     - medium
+     - One rf_decode run and the whole CI exceeded their time-outs by the plan's own estimate.
+     - Payload cut to 1 0; rf_decode time-out 75 minutes; faults on short benches only.
+     - CPU time of each bench in the README's results; CI wall time

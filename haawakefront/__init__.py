@@ -1,0 +1,1 @@
+"""Measurement and stimulus code of the haawakefront macro."""

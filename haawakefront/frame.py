@@ -1,0 +1,73 @@
+"""PIE frames sent by the benches, and their raised-cosine notch envelope."""
+
+import math
+from dataclasses import dataclass
+
+TARI_US = 6.25
+LOW_US = 3.1
+DELIMITER_US = 12.5
+EDGE_10_90_US = 0.2
+
+# A raised-cosine edge of length T spends acos(0.8)/pi to 1 - acos(0.8)/pi of T between 10% and 90%
+EDGE_US = EDGE_10_90_US / (1.0 - 2.0 * math.acos(0.8) / math.pi)
+
+
+@dataclass(frozen=True)
+class Pulse:
+    name: str
+    fall_us: float  # 50% point of the falling envelope edge
+    rise_us: float  # 50% point of the rising envelope edge
+
+    @property
+    def width_us(self):
+        return self.rise_us - self.fall_us
+
+
+@dataclass(frozen=True)
+class Frame:
+    name: str
+    pd_release_us: float
+    delimiter_us: float  # falling 50% point of the delimiter
+    symbols: tuple  # symbol names after the delimiter, each a length in Tari
+    stop_us: float
+
+    def pulses(self):
+        """Sent low pulses, delimiter first."""
+        pulses = [Pulse("delimiter", self.delimiter_us, self.delimiter_us + DELIMITER_US)]
+        edge = pulses[0].rise_us
+        for name in self.symbols:
+            length = SYMBOL_TARI[name] * TARI_US
+            fall = edge + length - LOW_US
+            pulses.append(Pulse(name, fall, fall + LOW_US))
+            edge = fall + LOW_US
+        return pulses
+
+    def payload(self):
+        """Sent payload bits, after data-0 and RTcal."""
+        return [int(name == "data1") for name in self.symbols if name in ("data0", "data1")][1:]
+
+
+SYMBOL_TARI = {"data0": 1.0, "data1": 1.5, "rtcal": 2.5}
+
+# FRAMES
+# rf_decode: PD falls at 2 us and the delimiter 19.5 us later; the payload is 1 0
+RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 75.0)
+
+# demod_mc: delimiter, data-0 and data-1 on a DC-fed rail; PD falls at 0.5 us, the delimiter 10 us later
+DEMOD_MC = Frame("demod_mc", 0.5, 10.5, ("data0", "data1"), 40.0)
+
+FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_MC)}
+
+
+def notch_points(frame, points_per_edge=16):
+    """(time_us, notch) points of the envelope's notch depth, 0 = carrier, 1 = full notch."""
+    points = [(0.0, 0.0)]
+    for pulse in frame.pulses():
+        for centre, start, stop in ((pulse.fall_us, 0.0, 1.0), (pulse.rise_us, 1.0, 0.0)):
+            begin = centre - EDGE_US / 2
+            for k in range(points_per_edge + 1):
+                phase = k / points_per_edge
+                shape = 0.5 * (1.0 - math.cos(math.pi * phase))
+                points.append((begin + phase * EDGE_US, start + (stop - start) * shape))
+    points.append((frame.stop_us, 0.0))
+    return points
