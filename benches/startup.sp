@@ -53,6 +53,14 @@ if t_rel < 0
   let t_rel = 0
 end
 let t_start_us = 1e6*max(t_ramp, t_rel)
+
+* A core that never starts holds VREF near zero, which must not read as settled
+if vref_ramp < 0.35
+  let t_start_us = 50
+end
+if vref_rel < 0.35
+  let t_start_us = 50
+end
 echo "t_start_us = $&t_start_us"
 
 * LDO within 2% and staying, POR release

@@ -82,3 +82,39 @@ First review
      - One rf_decode run and the whole CI exceeded their time-outs by the plan's own estimate.
      - Payload cut to 1 0; rf_decode time-out 75 minutes; faults on short benches only.
      - CPU time of each bench in the README's results; CI wall time
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - At -6 dBm a running tag takes 274 pC from the rail during a 24.9 us low stretch of the
+       frame. A bench whose rail starts charged to an unstated, high level can pass on stored
+       charge while a real tag browns out.
+     - Every rf_decode run starts the rail at 1.8 V, the lowest level the multiplier is budgeted to
+       hold when loaded, with the rest of the macro empty. The multiplier must then carry the load
+       and recharge the store during the frame. Block runs give 2.46 V at tt and 2.61 V at slow with
+       22 uA at -6 dBm, so the rail is held by the clamp and not by the load.
+     - rf_decode, every row (rail starts at 1.8 V)
+   * - C2
+     - high
+     - If RST_N rises inside a notch, a precharge that copies the averaging tap sets AVG near zero,
+       and with a 100 us time constant the next delimiter is lost.
+     - AVG is precharged from a passive peak hold of the envelope (10 pF, 40 us), tapped like FILT,
+       which lasts through a 12.5 us delimiter.
+     - wake_pulse_decode and wake_pulse_width (own rows, typical)
+   * - C3
+     - high
+     - VREF rests on Vsg(hv) - Vsg(lv). The kit's ss and ff move both together, but lv and hv come
+       from separate process steps and can move apart. With lv slow and hv fast VREF moves 21%.
+     - None yet. A core that holds under this skew has not been found. The case is kept as a row.
+     - ldo_skew (own row, typical, failing and listed in signoff/pending)

@@ -30,6 +30,8 @@ class Frame:
     delimiter_us: float  # falling 50% point of the delimiter
     symbols: tuple  # symbol names after the delimiter, each a length in Tari
     stop_us: float
+    lead: tuple = ()  # (fall_us, width_us) of notches sent before the judged command
+    wake_figures: bool = False  # wake-up, LDO and rail figures are taken too
 
     def pulses(self):
         """Sent low pulses, delimiter first."""
@@ -42,6 +44,10 @@ class Frame:
             edge = fall + LOW_US
         return pulses
 
+    def lead_pulses(self):
+        """Notches sent before the judged command, which no figure but the wake case reads."""
+        return [Pulse(f"lead{index}", fall, fall + width) for index, (fall, width) in enumerate(self.lead)]
+
     def payload(self):
         """Sent payload bits, after data-0 and RTcal."""
         return [int(name == "data1") for name in self.symbols if name in ("data0", "data1")][1:]
@@ -51,18 +57,21 @@ SYMBOL_TARI = {"data0": 1.0, "data1": 1.5, "rtcal": 2.5}
 
 # FRAMES
 # rf_decode: PD falls at 2 us and the delimiter 19.5 us later; the payload is 1 0
-RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 75.0)
+RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 75.0, wake_figures=True)
 
 # demod_mc: delimiter, data-0 and data-1 on a DC-fed rail; PD falls at 0.5 us, the delimiter 10 us later
 DEMOD_MC = Frame("demod_mc", 0.5, 10.5, ("data0", "data1"), 40.0)
 
-FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_MC)}
+# wake_pulse: RST_N rises inside a delimiter that began before it, and the next command must decode
+WAKE_PULSE = Frame("wake_pulse", 0.5, 19.0, ("data0", "data1"), 48.0, lead=((3.0, DELIMITER_US),))
+
+FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_MC, WAKE_PULSE)}
 
 
 def notch_points(frame, points_per_edge=16):
     """(time_us, notch) points of the envelope's notch depth, 0 = carrier, 1 = full notch."""
     points = [(0.0, 0.0)]
-    for pulse in frame.pulses():
+    for pulse in frame.lead_pulses() + frame.pulses():
         for centre, start, stop in ((pulse.fall_us, 0.0, 1.0), (pulse.rise_us, 1.0, 0.0)):
             begin = centre - EDGE_US / 2
             for k in range(points_per_edge + 1):

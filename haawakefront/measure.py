@@ -28,6 +28,7 @@ MIN_ROWS = 100
 COLUMNS = {
     "rf_decode": ("notch", "pdwave", "dout", "rst_n", "vldo", "vrect"),
     "demod_mc": ("notch", "dout", "rst_n", "vldo"),
+    "wake_pulse": ("notch", "dout", "rst_n", "vldo"),
     "fieldon": ("rst_n", "vldo", "vrect"),
 }
 
@@ -194,8 +195,9 @@ def measure(frame, table):
 
     sent_pulses = frame.pulses()
     sent_low = low_intervals(time, 1.0 - table["notch"], 0.5)
-    if len(sent_low) != len(sent_pulses):
-        raise MeasureError(f"the table's envelope has {len(sent_low)} notches where the {frame.name} frame sends {len(sent_pulses)}")
+    sent_count = len(sent_pulses) + len(frame.lead)
+    if len(sent_low) != sent_count:
+        raise MeasureError(f"the table's envelope has {len(sent_low)} notches where the {frame.name} frame sends {sent_count}")
 
     if "pdwave" in table:
         releases = crossings(time, table["pdwave"], 0.5, rising=False)
@@ -221,6 +223,12 @@ def measure(frame, table):
     else:
         t_rst = crossings(time[low_rst[-1]:], rst[low_rst[-1]:], logic, rising=True)[0]
 
+    for lead in frame.lead_pulses():
+        if t_rst is None or not lead.fall_us < t_rst < lead.rise_us:
+            where = "never" if t_rst is None else f"at {t_rst:.2f} us"
+            raise MeasureError(f"RST_N rises {where}, not inside the notch from {lead.fall_us:.2f} to {lead.rise_us:.2f} us, so the run does not test waking in a pulse")
+        notes.append(f"RST_N rises at {t_rst:.2f} us, {t_rst - lead.fall_us:.2f} us into the notch")
+
     # DOUT pulses once RST_N is up
     dout = table["dout"]
     measured = low_intervals(time, dout, logic, start=t_rst) if t_rst is not None else []
@@ -239,7 +247,7 @@ def measure(frame, table):
     figures["bit_errors"] = symbol_errors(sent_symbols, decoded)
     notes.append(f"decoded {decoded} against {sent_symbols}")
 
-    if "pdwave" in table:
+    if frame.wake_figures:
         delimiter = sent_pulses[0]
         carrier = table["notch"] < 0.5
         guard = np.zeros(len(time), dtype=bool)

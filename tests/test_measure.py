@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from haawakefront import measure
-from haawakefront.frame import DEMOD_MC, RF_DECODE, notch_points
+from haawakefront.frame import DEMOD_MC, RF_DECODE, WAKE_PULSE, notch_points
 
 STEP_US = 0.01
 
@@ -223,3 +223,29 @@ def test_fieldon_never_released(tmp_path):
     path = write_table(tmp_path / "run.dat", fieldon_table(100.0))
     figures, _ = measure.measure_fieldon(measure.load_table(path, measure.COLUMNS["fieldon"]))
     assert figures["t_por_us"] > 25.0
+
+
+# WAKING INSIDE A NOTCH
+
+def wake_pulse_table(rst_at):
+    table = frame_table(WAKE_PULSE, rst_at=rst_at, vldo_at=3.0)
+    lead = WAKE_PULSE.lead_pulses()[0]
+    time = table["time"]
+    rise = WAKE_PULSE.pd_release_us + rst_at
+    table["dout"][(time >= max(rise, lead.fall_us)) & (time < lead.rise_us)] = 0.0
+    return table
+
+
+def test_wake_inside_notch_decodes_next_command(tmp_path):
+    path = write_table(tmp_path / "run.dat", wake_pulse_table(rst_at=7.0))
+    figures, notes = measure.measure(WAKE_PULSE, measure.load_table(path, measure.COLUMNS["wake_pulse"]))
+    assert figures["bit_errors"] == 0
+    assert figures["pw_error_us"] < 0.02
+    assert any("into the notch" in note for note in notes)
+
+
+@pytest.mark.parametrize("rst_at", [1.0, 16.0])
+def test_wake_outside_notch_is_no_test(tmp_path, rst_at):
+    path = write_table(tmp_path / "run.dat", wake_pulse_table(rst_at=rst_at))
+    with pytest.raises(measure.MeasureError, match="does not test waking"):
+        measure.measure(WAKE_PULSE, measure.load_table(path, measure.COLUMNS["wake_pulse"]))
