@@ -1,1 +1,0 @@
-"""Measurement and stimulus code of the haawakefront macro."""

@@ -1,5 +1,3 @@
-"""PIE frames sent by the benches, and their raised-cosine notch envelope."""
-
 import math
 from dataclasses import dataclass
 

@@ -1,9 +1,3 @@
-"""Figures of a frame bench: decoded symbols, pulse widths, wake-up time, LDO deviation and rail peak.
-
-Run after the deck as `python3 -m haawakefront.measure FRAME [DATA]`. DATA defaults to
-$SIGNOFF_DIR/FRAME.dat, the table that the deck writes with wrdata (single time scale, vector names).
-"""
-
 import argparse
 import math
 import os
@@ -295,9 +289,9 @@ def measure_fieldon(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Figures of a frame bench from the table its deck writes")
     parser.add_argument("frame", choices=sorted(COLUMNS), help="bench whose table is read")
-    parser.add_argument("data", nargs="?")
+    parser.add_argument("data", nargs="?", help="wrdata table; default $SIGNOFF_DIR/FRAME.dat")
     options = parser.parse_args(argv)
     data = options.data
     if data is None:

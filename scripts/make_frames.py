@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Write the PWL stimulus of every bench frame into tests/cases/."""
 
 import pathlib
 import sys

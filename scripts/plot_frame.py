@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plot an rf_decode table: sent envelope, DOUT, RST_N, VLDO and VRECT against time."""
 
 import argparse
 import pathlib
@@ -16,7 +15,7 @@ from haawakefront.measure import COLUMNS, load_table  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Plot an rf_decode table")
     parser.add_argument("table", help="rf_decode.dat written by the bench")
     parser.add_argument("png")
     parser.add_argument("--title", default="")

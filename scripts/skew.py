@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Run the ldo_dc circuit with the MOS libraries skewed against each other about the corner in $SIGNOFF_HEADER."""
 
 import os
 import pathlib
