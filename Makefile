@@ -2,14 +2,17 @@ CONFIG := signoff/haawakefront.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all frames test rf_decode bench signoff pending clean
+.PHONY: all deps frames test rf_decode bench signoff pending clean
 
 all: frames test
 
 frames:
 	$(PYTHON) scripts/make_frames.py
 
-test:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 rf_decode:

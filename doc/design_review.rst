@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading the specification, the plan and the locked
 limits, and working concrete cases through it by hand. Nothing was simulated in the review itself.
 Each finding below was fixed in the plan or the circuit, and no limit was eased. The last column names
-the bench, row or test that now covers the case. A run named there is a row of
-``signoff/haawakefront.toml`` unless it says otherwise, and its present result is in the README's table.
+the bench, row or test that now covers the case. A run named there is a row of the
+sign-off configuration unless it says otherwise, and its present result is in the README's table. The
+locked frame rows are run through their stand-in rows, which hold the same limits at every corner.
 
 First review
 ------------
@@ -24,34 +25,35 @@ First review
      - Multiplier n-wells tied to the anode forward-bias the drain junction in every reverse
        half-cycle, passing tens of uA to the substrate, so the rail cannot reach 1.8 V at -6 dBm.
      - Each n-well is tied to its own cathode (gate-drain node). Junction areas are given.
-     - rf_decode at slow, -6 dBm (decode_low, ldo_low)
+     - rf_decode at slow, -6 dBm (decode_low_stand_in, ldo_low_stand_in)
    * - R2
      - high
      - The doubler's envelope spans about 0.6 to 1.9 V over the input span, so the trip level
        leaves a PMOS pair's input range on a 1.045 V supply at +10 dBm.
      - An rhigh divider scales ENV into the comparator's range and sets its fall time. The
        comparator has a PMOS input pair.
-     - comparator bench at the FILT levels of both span ends; rf_decode decode_high and
-       decode_sensitivity
+     - comparator bench at the FILT levels of both span ends; rf_decode decode_high_stand_in
+       and decode_sensitivity
    * - R3
      - high
      - The averaging node drifts over the frame and +10 dBm edges are compressed by the
        multiplier and clamp, so pulse widths miss 0.3 us.
      - Averaging time constant of at least 100 us with a tap for the frame mean; 0.2 us notch
        edges; budget terms for drift and compression.
-     - rf_decode pulse_low and pulse_high; model_pulse and model_agreement (model not built yet)
+     - rf_decode pulse_low_stand_in and pulse_high_stand_in; model_pulse and model_agreement
+       (model not built yet)
    * - R4
      - high
      - A reference resting on one threshold moves 3.7 to 7.5% at the corners, so VLDO leaves
        its 5% window before any offset or ripple.
      - VREF rests on a difference of two thresholds; VREF is printed by the LDO bench.
-     - ldo_dc (prints VREF) at every corner; ldo_mismatch; ldo_low and ldo_high
+     - ldo_dc (prints VREF); ldo_mismatch; ldo_low_stand_in and ldo_high_stand_in; ldo_skew
    * - R5
      - high
      - +10 dBm notches step the rail by about 0.15 V within 0.5 us; with a supply gain near 1
        above the loop bandwidth VLDO moves by about 11%.
      - Capacitor from the pass gate to VRECT; rail steps in the ripple budget.
-     - ldo_loop (0.3 V, 0.2 us rail step); rf_decode ldo_high
+     - ldo_loop (0.3 V, 0.2 us rail step); ldo_high_stand_in
    * - R6
      - high
      - Breaking the LDO loop at the pass gate removes the Miller and gate load from the
@@ -64,7 +66,8 @@ First review
        from VLDO and RST_N alone.
      - Delimiter edge at 19.5 us after release; the delimiter width is judged like every pulse;
        t_wake includes DOUT agreeing with the carrier.
-     - rf_decode wake_low and wake_high; tests/test_measure.py, late-valid demodulator case
+     - wake_low_stand_in and wake_high_stand_in; the late-valid demodulator case of the
+       measurement's tests
    * - R8
      - medium
      - PD had no path to the POR, so a 3 us PD pulse left RST_N high while the comparator ran
@@ -76,7 +79,7 @@ First review
      - A 2.6 V clamp knee reaches 2.97 to 3.05 V at slow and cold with 2 mA, and leaks about
        70 nA at 1.8 V at fast and hot.
      - Knee near 2.5 V at typical, shunt overdrive at most 0.1 V for 2 mA at slow.
-     - rf_decode rail_high at slow; pdown at fast, 0 and 70 C
+     - rail_high_stand_in at slow; pdown at fast, 0 and 70 C
    * - R10
      - medium
      - One rf_decode run and the whole CI exceeded their time-outs by the plan's own estimate.

@@ -24,7 +24,7 @@ def main():
     time = table["time"]
 
     figure, axes = plt.subplots(3, 1, figsize=(8, 5.5), sharex=True, dpi=100)
-    axes[0].plot(time, 1.0 - table["notch"], color="0.6", label="sent envelope (share of carrier)")
+    axes[0].plot(time, 1.0 - table["notch"], color="0.6", label="sent envelope, share of its swing")
     axes[0].plot(time, table["dout"], label="DOUT (V)")
     axes[0].plot(time, table["rst_n"], "--", label="RST_N (V)")
     axes[0].set_ylim(-0.1, 1.3)

@@ -20,7 +20,47 @@ by a steered share of its tail current.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of the sign-off configuration on this commit's circuits,
+simulated from the SPICE schematics with estimated wire loads (no layout is drawn yet). The nine locked
+frame rows are judged through stand-in rows of the same figure and limit, for the reason given in
+`signoff/pending`. Rows that are not met are listed there too.
+
+| Row | Limit | Worst result | Where | Status |
+|---|---|---|---|---|
+| function_typical: bit errors, -6 dBm, 80% | 0 | 0 | tt | met |
+| decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | met |
+| decode_high: bit errors, +10 dBm, 100% | 0 | 5 | slow (0 at tt and fast) | not met |
+| pulse_low: low-pulse width error | 0.3 us | 0.193 us | slow | met |
+| pulse_high: low-pulse width error | 0.3 us | 12.5 us (delimiter missed) | slow (0.105 us at tt) | not met |
+| ldo_low: VLDO deviation, ripple included | 5% | 1.42% | fast | met |
+| ldo_high: VLDO deviation, ripple included | 5% | 39.3% | slow (1.41% at tt) | not met |
+| rail_high: VRECT at +10 dBm | 3.0 V | 2.900 V | slow | met |
+| wake_low: PD release to LDO within 2% and DOUT valid | 20 us | 9.00 us | slow | met |
+| wake_high: the same at +10 dBm | 20 us | not reached in the 73 us run | slow (17.2 us at tt, 9.19 us at fast) | not met |
+| powerdown_current at 1.8 V, 0 and 70 C | 300 nA | 87.9 nA | fast, 70 C | met |
+| quiescent_current at 2.0 V | 6 uA | 2.11 uA | tt | met |
+| ldo_stability: phase margin | 45 deg | 54.7 deg | slow | met |
+| reference_startup | 10 us | 6.34 us | fast | met |
+| ldo_mismatch, 30 samples | 5% | 1.27% | tt | met |
+| decode_mismatch, 8 samples | 0 | 0 | tt | met |
+| pulse_mismatch, 8 samples | 0.3 us | 0.150 us | tt | met |
+| model_decode, model_pulse, model_agreement | | | | model not built |
+| comparator_offset, 3 sigma of 30 samples | reported | -4.16 to +6.27 mV | tt | reported |
+| comparator_hysteresis, 3 sigma of 30 samples | reported | 27.0 to 32.0 mV | tt | reported |
+| por_fieldon (stretch) | 25 us | 19.1 us | tt | met |
+| decode_sensitivity at -9 dBm (stretch) | 0 | 0 | tt | met |
+| ldo_skew (own): VLDO with lv against hv, n against p skewed | 5% | 20.9% | lv slow, hv fast | not met |
+| wake_pulse_decode (own): RST_N rises inside a notch | 0 | 0 | tt | met |
+| wake_pulse_width (own) | 0.3 us | 0.225 us | tt | met |
+
+The planted fault (the reference's start-up branch left unconnected) is caught by reference_startup.
+ngspice reached the operating points of pdown, quiescent, demod_mc and wake_pulse only through its
+transient fallback. Their currents and frames are taken from transients long after that start.
+
+![rf_decode at tt, -6 dBm, 80% depth](doc/rf_decode_tt_m6dbm.png)
+
+The plot is the rf_decode run at tt, -6 dBm and 80% depth from the same sign-off run (schematic). The rail
+starts at 1.8 V, PD falls at 2 us, RST_N rises 6.7 us later and the delimiter starts at 21.5 us.
 
 ## Ports
 
@@ -46,9 +86,28 @@ RESULTS_TABLE
 | demod | ip/demod.spice | 23 | doubler, divider and filter, 100 us averaging node, peak-hold precharge, steered-hysteresis OTA |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
 
-The pi match came out as a series 76.4 nH inductor (Q of 30): both shunt capacitors tuned to zero
-at typical and -6 dBm, because the multiplier's input and the demodulator's coupling capacitor already
-give the load-side capacitance.
+The bench's pi match has a series 76.4 nH inductor with a Q of 30 and a 0.29 pF load-side capacitor,
+tuned once at typical and -6 dBm for the most multiplier current. Its source-side capacitor tuned to zero.
+
+## Simulation cost
+
+One rf_decode frame is 75 us of 960 MHz carrier through 90 MOS of the macro, 4 of the loads and 16 resistors, about 1.15 million time
+points. Trapezoidal integration with reltol 1e-3, trtol 10 and a 65 ps step limit keeps a carrier cycle
+near 20 points. A 2 us slice at +10 dBm, timed by hand with the same settings, took 73 s at slow and 71 s at fast. The whole frame
+took 25 to 29 CPU minutes at each corner in the sign-off run.
+
+CPU time of each bench at typical in that run, on one core a run:
+
+| Bench | Runs at tt | CPU minutes a run |
+|---|---|---|
+| rf_decode | 3 (-6, -9 and +10 dBm) | 25 to 29 |
+| demod_mc | 8 samples | 13 to 14 |
+| wake_pulse | 1 | 16 |
+| fieldon | 1 | 11 |
+| comparator | 30 samples | 0.2 |
+| ldo_dc, ldo_loop, startup, pdown, quiescent, skew | 1 to 30 | under 0.2 |
+
+The whole `bash .ci/run` took 57 minutes of wall time on eight cores (339 CPU minutes).
 
 ## Running it
 
@@ -59,7 +118,7 @@ Everything not met yet is listed in `signoff/pending`.
 On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`:
 
 ```
-make rf_decode      # the main bench, rf_decode at typical (three input levels, about 45 CPU minutes each)
+make rf_decode      # the main bench, rf_decode at typical (three input levels, about 27 CPU minutes each)
 make test           # the tests of the measurement code (pytest)
 ```
 
