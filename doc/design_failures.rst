@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and the fix that is now in the design or the benches.
+Each note gives what failed, why, and the fix that is now in the design or the benches. Figures in these
+notes come from the block benches and scratch runs made while designing, all on the schematic. The
+sign-off figures are in the README.
 
 Multiplier and clamp
 --------------------

@@ -105,8 +105,9 @@ Second review
        charge while a real tag browns out.
      - Every rf_decode run starts the rail at 1.8 V, the lowest level the multiplier is budgeted to
        hold when loaded, with the rest of the macro empty. The multiplier must then carry the load
-       and recharge the store during the frame. Block runs give 2.46 V at tt and 2.61 V at slow with
-       22 uA at -6 dBm, so the rail is held by the clamp and not by the load.
+       and recharge the store during the frame. In the sign-off run the rail climbs from 1.8 V to
+       2.51 V at tt and 2.67 V at slow during the -6 dBm frame with the macro running, so it ends
+       held by the clamp and not by the load.
      - rf_decode, every row (rail starts at 1.8 V)
    * - C2
      - high

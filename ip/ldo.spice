@@ -41,9 +41,9 @@ Xmpass vldo pg vrect vrect sg13_hv_pmos w=50u l=0.5u ng=10 ad=17p as=17p pd=101u
 * POWER-DOWN SWITCHES
 * d is pulled low with v1, so ca holds no charge at release. A charge left on ca
 * after a short power-down keeps VLDO about 4% low for tens of us.
-Xspg pg pdb vrect vrect sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-Xsv1 v1 pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-Xsd d pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+Xspg pg pdb vrect vrect sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; pulls the pass gate to VRECT in power-down, carries only leakage when on
+Xsv1 v1 pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds the amplifier output low in power-down
+Xsd d pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; empties the integrator capacitor in power-down
 
 Cw_v1 v1 vss 5f
 Cw_d d vss 3f

@@ -20,7 +20,7 @@ Xnd dl dl vss vss sg13_hv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; hv 
 Xno det dl vss vss sg13_hv_nmos w=32u l=2u ng=16 ad=5.44p as=5.44p pd=40u ps=40u ; 16 x mnd, same finger width
 
 * SECOND STAGE
-Xns okb det vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+Xns okb det vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; overpowers the 13 nA load on okb
 
 * DELAY
 * 13 nA charges xcd and the trigger's gates, about 80 fF together.
@@ -31,17 +31,17 @@ Xcd dly vss cap_cmim w=5.8u l=5.8u ; 50 fF
 * SCHMITT TRIGGER AND DRIVER
 * sp1, sp3, sn1 and sn3 are 4 um long to hold down the crowbar current while dly crosses the
 * thresholds slowly. With 0.5 um devices that current pulls VLDO down by about 4% just before RST_N rises.
-Xsp1 pm dly vldo vldo sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-Xsp2 sout dly pm vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-Xsp3 vss sout pm vldo sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-Xsn2 sout dly nm vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-Xsn1 nm dly vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u
-Xsn3 vldo sout nm vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+Xsp1 pm dly vldo vldo sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; 4u long so the trigger draws little crowbar current from VLDO
+Xsp2 sout dly pm vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; inner device of the trigger
+Xsp3 vss sout pm vldo sg13_lv_pmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; feedback device, 4u long as xsp1
+Xsn2 sout dly nm vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; inner device of the trigger
+Xsn1 nm dly vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; 4u long as xsp1
+Xsn3 vldo sout nm vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; feedback device, 4u long as xsp1
 Xdp rst_n sout vldo vldo sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; drives inv_1 and 20 fF
-Xdn rst_n sout vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+Xdn rst_n sout vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; pulls RST_N down against one inv_1 and 20 fF
 
 * POWER-DOWN PULL-DOWNS
-Xpdd dly pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+Xpdd dly pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; empties the delay node in power-down
 Xpdr rst_n pd vss vss sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; wins over xdp within ns
 
 Cw_tap tap vss 3f

@@ -35,10 +35,10 @@ Xopor ib_por ng vss vss sg13_hv_nmos w=24u l=4u ng=3 ad=5.44p as=5.44p pd=33u ps
 Xodem ib_dem ng vss vss sg13_hv_nmos w=96u l=4u ng=12 ad=16.3p as=19p pd=107u ps=120u ; 6 x I0
 
 * POWER-DOWN SWITCHES
-Xsng ng pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-Xssu su pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-Xsref vref pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-Xspg pg pdb vrect vrect sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+Xsng ng pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds ng low in power-down, carries only leakage when off
+Xssu su pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; clears the kick node in power-down
+Xsref vref pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; grounds VREF in power-down
+Xspg pg pdb vrect vrect sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; pulls pg to the rail in power-down
 
 Cw_ng ng vss 5f
 Cw_pg pg vss 5f
