@@ -45,7 +45,11 @@ Reference, LDO and POR
   and 33 us at slow, so VLDO and RST_N follow late. At slow and +10 dBm the frame is lost and the wake,
   decode, pulse and LDO rows fail. The start-up bench, run by hand at slow with a 2.9 V rail, shows the
   same 33 us. The locked corners feed the block benches at 1.5, 2.0 and 3.0 V, so no block bench had met
-  this crossing. The rows stand in the pending list until the reference's output stage is reworked.
+  this crossing. Runs of the start-up bench at tt with a 2.0 V and a 2.8 V rail show the cause. The kick
+  ends as soon as ng rises, which takes 0.2 us at 2.0 V but under 0.1 us at 2.8 V. At 2.0 V the kick has
+  charged node t (the lv device's source and well) to 0.7 V by then. At 2.8 V node t is left near 0 V and
+  charges from the 170 nA branch for about 10 us, and VREF follows it. The kick must charge t as well,
+  or end on t instead of ng. The rows stand in the pending list until that is done.
 
 Demodulator
 -----------
