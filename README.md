@@ -66,7 +66,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises 6.7 us later and the delimiter st
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| RF | input | up to 2.2 V peak | carrier from the match |
+| RF | input | about 2 V peak at +10 dBm | carrier from the match |
 | VSS | ground | 0 | substrate and RF ground |
 | VRECT | supply out | 1.5 to 3.0 V | rectified rail, C_STORE inside the macro |
 | VLDO | supply out | 1.1 V | baseband supply, load 220 kohm and 100 pF |
