@@ -107,7 +107,7 @@ CPU time of each bench at typical in that run, on one core a run:
 | comparator | 30 samples | 0.2 |
 | ldo_dc, ldo_loop, startup, pdown, quiescent, skew | 1 to 30 | under 0.2 |
 
-The whole `bash .ci/run` took 57 minutes of wall time on eight cores (339 CPU minutes).
+The whole `bash .ci/run` on a clean clone took 62 minutes of wall time on eight cores (375 CPU minutes).
 
 ## Running it
 
