@@ -1,32 +1,23 @@
-demod_mc: whole macro on a DC-fed rail decoding a short frame at -6 dBm, 80% depth
-.param pin_dbm=-6 depth=0.8
-.include $ROOT/benches/parts/source.inc
+demod_mc: demodulator alone on a DC-fed VLDO decoding a short frame at the -6 dBm pin level
+.param rf_peak_v=1.25 depth=0.8
+.include $ROOT/benches/parts/demod_drive.inc
 .include $ROOT/benches/parts/loads.inc
-.include $ROOT/benches/parts/match.inc
-.include $ROOT/ip/haawakefront.spice
-.include $ROOT/tests/cases/demod_mc_frame.inc
+.include $ROOT/tests/cases/demod_alone_frame.inc
 
-Vrail supply 0 {vdd}
-Rrail supply vrect 10
-Xsource src notch 0 rf_source pin_dbm={pin_dbm} depth={depth}
-Xmatch src rf pimatch
-Xpd pd pdwave vrect 0 pd_driver
-Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
-Xbaseband vldo 0 baseband_load
-Xrst_load rst_n vldo 0 logic_load
-Xdout_load dout vldo 0 logic_load
+Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vldo} rf_peak_v={rf_peak_v} depth={depth}
+Xdemod rf vldo ib rst_n dout 0 demod
 
-* The carrier runs from the start and PD falls at 0.5 us, so the averaging node is precharged during reset
+* A carrier cycle needs about 20 accepted points, as in rf_decode
 .option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
 
 .control
-save v(notch) v(pdwave) v(dout) v(rst_n) v(vldo)
-tran 5n 40u 0 65p
-linearize v(notch) v(pdwave) v(dout) v(rst_n) v(vldo)
+save v(notch) v(dout) v(rst_n) v(vldo)
+tran 5n 37u 0 90p
+linearize v(notch) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata demod_mc.dat v(notch) v(pdwave) v(dout) v(rst_n) v(vldo)
-rusage cputime
+wrdata demod_mc.dat v(notch) v(dout) v(rst_n) v(vldo)
+rusage all
 .endc
 .end

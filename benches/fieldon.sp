@@ -19,12 +19,12 @@ Xdout_load dout vldo 0 logic_load
 
 .control
 save v(rst_n) v(vldo) v(vrect)
-tran 5n 30u 0 65p uic
+tran 5n 30u 0 90p uic
 linearize v(rst_n) v(vldo) v(vrect)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata fieldon.dat v(rst_n) v(vldo) v(vrect)
-rusage cputime
+rusage all
 .endc
 .end

@@ -6,13 +6,8 @@ rf_decode: whole macro decoding a PIE frame from the 50 ohm source
 .include $ROOT/ip/haawakefront.spice
 .include $ROOT/tests/cases/rf_decode_frame.inc
 
-Xsource src notch 0 rf_source pin_dbm={pin_dbm} depth={depth}
-Xmatch src rf pimatch
-Xpd pd pdwave vrect 0 pd_driver
+Xfixture rf vldo pd rst_n dout notch pdwave vrect 0 macro_fixture pin_dbm={pin_dbm} depth={depth}
 Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
-Xbaseband vldo 0 baseband_load
-Xrst_load rst_n vldo 0 logic_load
-Xdout_load dout vldo 0 logic_load
 
 * START
 * The rail starts at the lowest loaded level that the multiplier is budgeted to hold at -6 dBm, everything else empty.
@@ -24,12 +19,12 @@ Xdout_load dout vldo 0 logic_load
 
 .control
 save v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
-tran 5n 75u 0 65p uic
+tran 5n 75u 0 90p uic
 linearize v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata rf_decode.dat v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
-rusage totiter traniter tranpoints cputime
+rusage all
 .endc
 .end

@@ -57,13 +57,13 @@ SYMBOL_TARI = {"data0": 1.0, "data1": 1.5, "rtcal": 2.5}
 # rf_decode: PD falls at 2 us and the delimiter 19.5 us later; the payload is 1 0
 RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 75.0, wake_figures=True)
 
-# demod_mc: delimiter, data-0 and data-1 on a DC-fed rail; PD falls at 0.5 us, the delimiter 10 us later
-DEMOD_MC = Frame("demod_mc", 0.5, 10.5, ("data0", "data1"), 40.0)
+# demod_alone: the demodulator alone on a DC-fed VLDO; RST_N rises at 5 us, the delimiter falls at 7 us
+DEMOD_ALONE = Frame("demod_alone", 0.0, 7.0, ("data0", "data1"), 37.0)
 
 # wake_pulse: RST_N rises inside a delimiter that began before it, and the next command must decode
 WAKE_PULSE = Frame("wake_pulse", 0.5, 19.0, ("data0", "data1"), 48.0, lead=((3.0, DELIMITER_US),))
 
-FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_MC, WAKE_PULSE)}
+FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_ALONE, WAKE_PULSE)}
 
 
 def notch_points(frame, points_per_edge=16):

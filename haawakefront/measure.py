@@ -19,9 +19,14 @@ RTCAL_RANGE = (2.5 * 0.95, 3.0 * 1.05)   # RTcal against Tari, with 5% of slack
 PIVOT_NO_RTCAL = 1.25                    # data-1 pivot in Tari where a frame sends no RTcal
 MIN_ROWS = 100
 
+# frame that each bench sends
+BENCH_FRAMES = {"rf_decode": "rf_decode", "demod_mc": "demod_alone", "demod_frame": "demod_alone",
+                "wake_pulse": "wake_pulse"}
+
 COLUMNS = {
     "rf_decode": ("notch", "pdwave", "dout", "rst_n", "vldo", "vrect"),
     "demod_mc": ("notch", "dout", "rst_n", "vldo"),
+    "demod_frame": ("notch", "dout", "rst_n", "vldo"),
     "wake_pulse": ("notch", "dout", "rst_n", "vldo"),
     "fieldon": ("rst_n", "vldo", "vrect"),
 }
@@ -228,12 +233,21 @@ def measure(frame, table):
     measured = low_intervals(time, dout, logic, start=t_rst) if t_rst is not None else []
 
     matched, extra = match_pulses(sent_pulses, measured)
-    figures["pw_error_us"] = max(error for _, _, error in matched)
+    errors = [error for _, _, error in matched]
     for pulse, found, error in matched:
         width = "missed" if found is None else f"{found[1] - found[0]:.3f} us"
         notes.append(f"pulse {pulse.name} at {pulse.fall_us:.2f} us: sent {pulse.width_us:.3f} us, DOUT {width}")
+
+    # A DOUT pulse that answers no sent pulse errs by its own width, except the tail of a lead notch
     for fall, rise in extra:
-        notes.append(f"extra DOUT pulse {fall:.2f} to {rise:.2f} us")
+        in_lead = any(fall < lead.rise_us + MATCH_REACH_US and rise > lead.fall_us - MATCH_REACH_US
+                      for lead in frame.lead_pulses())
+        if in_lead:
+            notes.append(f"DOUT low {fall:.2f} to {rise:.2f} us inside a lead notch")
+        else:
+            errors.append(rise - fall)
+            notes.append(f"extra DOUT pulse {fall:.2f} to {rise:.2f} us")
+    figures["pw_error_us"] = max(errors)
 
     with_rtcal = "rtcal" in frame.symbols
     sent_symbols = ["delimiter", "data0"] + (["rtcal"] if with_rtcal else []) + frame.payload()
@@ -305,7 +319,7 @@ def main(argv=None):
         if options.frame == "fieldon":
             figures, notes = measure_fieldon(table)
         else:
-            figures, notes = measure(FRAMES[options.frame], table)
+            figures, notes = measure(FRAMES[BENCH_FRAMES[options.frame]], table)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from haawakefront import measure
-from haawakefront.frame import DEMOD_MC, RF_DECODE, WAKE_PULSE, notch_points
+from haawakefront.frame import DEMOD_ALONE, RF_DECODE, WAKE_PULSE, notch_points
 
 STEP_US = 0.01
 
@@ -50,9 +50,12 @@ def frame_table(frame, dout_shift=(0.0, 0.0), rst_at=8.0, vldo_at=5.0, dout_over
             "rst_n": rst, "vldo": vldo, "vrect": vrect}
 
 
+BENCH_OF = {"rf_decode": "rf_decode", "demod_alone": "demod_frame", "wake_pulse": "wake_pulse"}
+
+
 def run(tmp_path, frame=RF_DECODE, **kwargs):
     path = write_table(tmp_path / "run.dat", frame_table(frame, **kwargs))
-    figures, _ = measure.measure(frame, measure.load_table(path, measure.COLUMNS[frame.name]))
+    figures, _ = measure.measure(frame, measure.load_table(path, measure.COLUMNS[BENCH_OF[frame.name]]))
     return figures
 
 
@@ -113,7 +116,7 @@ def test_swapped_payload_counts_two_errors(tmp_path):
     dout[(time >= pulses[4].fall_us) & (time < pulses[4].rise_us)] = 1.1
     dout[(time >= pulses[4].fall_us + 2.0) & (time < pulses[4].rise_us + 2.0)] = 0.0
     path = write_table(tmp_path / "run.dat", table)
-    figures, _ = measure.measure(frame, measure.load_table(path, measure.COLUMNS[frame.name]))
+    figures, _ = measure.measure(frame, measure.load_table(path, measure.COLUMNS["rf_decode"]))
     assert figures["bit_errors"] == 2
 
 
@@ -135,6 +138,14 @@ def test_glitch_is_an_error(tmp_path):
     assert figures["bit_errors"] >= 1
 
 
+@pytest.mark.parametrize("width", [0.4, 1.7])
+def test_unanswered_pulse_errs_by_its_width(tmp_path, width):
+    running = {"frame": DEMOD_ALONE, "rst_at": 1.0, "vldo_at": 0.3}
+    start = DEMOD_ALONE.delimiter_us - 3.0
+    figures = run(tmp_path, dout_override=(start, start + width, 0.0), **running)
+    assert figures["pw_error_us"] == pytest.approx(width, abs=0.015)
+
+
 def test_vldo_dip_and_its_size(tmp_path):
     figures = run(tmp_path, vldo_dip=(40.0, 41.0, 1.05))
     assert figures["vldo_dev_pct"] == pytest.approx(100 * 0.05 / 1.1, rel=1e-3)
@@ -149,7 +160,7 @@ def test_no_reset_release_is_no_pass(tmp_path):
 
 
 def test_short_frame_without_rtcal(tmp_path):
-    running = {"frame": DEMOD_MC, "rst_at": 0.5, "vldo_at": 0.3}
+    running = {"frame": DEMOD_ALONE, "rst_at": 0.5, "vldo_at": 0.3}
     assert run(tmp_path, **running)["bit_errors"] == 0
     assert run(tmp_path, widen={2: -0.3}, **running)["bit_errors"] == 0
     assert run(tmp_path, widen={2: -1.8}, **running)["bit_errors"] == 1

@@ -12,3 +12,14 @@ Rsource open src 50
 Bdrive open vss V=v(vrect)*v(wave)
 Rdrive open pd 10k
 .ends
+
+* WHOLE-MACRO FIXTURE
+* Source, match, PD driver and the baseband and logic loads around one haawakefront instance
+.subckt macro_fixture rf vldo pd rst_n dout notch pdwave vrect vss pin_dbm=-6 depth=0.8
+Xsource src notch vss rf_source pin_dbm={pin_dbm} depth={depth}
+Xmatch src rf pimatch
+Xpd pd pdwave vrect vss pd_driver
+Xbaseband vldo vss baseband_load
+Xrst_load rst_n vldo vss logic_load
+Xdout_load dout vldo vss logic_load
+.ends

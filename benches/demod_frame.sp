@@ -1,0 +1,23 @@
+demod_frame: demodulator alone on a DC-fed VLDO decoding a short frame
+.param rf_peak_v=1.1 depth=0.8
+.include $ROOT/benches/parts/demod_drive.inc
+.include $ROOT/benches/parts/loads.inc
+.include $ROOT/tests/cases/demod_alone_frame.inc
+
+Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vdd} rf_peak_v={rf_peak_v} depth={depth}
+Xdemod rf vldo ib rst_n dout 0 demod
+
+* A carrier cycle needs about 20 accepted points, as in rf_decode
+.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
+
+.control
+save v(notch) v(dout) v(rst_n) v(vldo)
+tran 5n 37u 0 90p
+linearize v(notch) v(dout) v(rst_n) v(vldo)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata demod_frame.dat v(notch) v(dout) v(rst_n) v(vldo)
+rusage all
+.endc
+.end
