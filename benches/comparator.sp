@@ -1,6 +1,9 @@
 comparator: demod comparator alone, trip points from slow ramps at both span ends
-* Both levels are the middle of the FILT swing, where AVG sits (0.05 V at -6 dBm, 0.45 V at +10 dBm)
-.param low_level=0.05 high_level=0.45 span=0.06
+* inp is AVG at its long-CW level and inn is FILT, swept between its notch and carrier levels
+* (-6 dBm end, RF peak 1.1 V at slow: FILT 0.026 to 0.203 V, AVG 0.135 V;
+* +10 dBm end, RF peak 2.4 V: FILT 0.015 to 0.57 V, AVG 0.38 V at fast)
+.param avg_low=0.135 filt_low_min=0.026 filt_low_max=0.203
+.param avg_high=0.38 filt_high_min=0.015 filt_high_max=0.57 span=0.06
 .include $ROOT/benches/parts/loads.inc
 
 * SUPPLY AND BIAS
@@ -13,10 +16,13 @@ Rrail rail vrect 100
 Xreference vrect 0 vref vrect vrect ib 0 reference
 
 * STIMULUS
-* Each level gets a ramp up and a ramp down of 1.2 mV/us, so the comparator delay adds under 0.2 mV to a trip
-Vinn inn 0 PWL(0 {low_level} 200u {low_level} 201u {high_level} 400u {high_level})
-Vinp inp 0 PWL(0 {low_level-span} 100u {low_level+span} 200u {low_level-span}
-+ 201u {high_level-span} 300u {high_level+span} 400u {high_level-span})
+* FILT moves fast to within span of AVG, then at 1.2 mV/us through the window, so the comparator delay adds under 0.2 mV to a trip.
+* Each end holds FILT at its carrier and notch levels for 10 us.
+Vinp inp 0 PWL(0 {avg_low} 300u {avg_low} 301u {avg_high})
+Vinn inn 0 PWL(0 {filt_low_max} 10u {filt_low_max} 20u {avg_low+span} 120u {avg_low-span} 130u {filt_low_min}
++ 140u {filt_low_min} 150u {avg_low-span} 250u {avg_low+span} 260u {filt_low_max} 300u {filt_low_max}
++ 301u {filt_high_max} 310u {filt_high_max} 320u {avg_high+span} 420u {avg_high-span} 430u {filt_high_min}
++ 440u {filt_high_min} 450u {avg_high-span} 550u {avg_high+span} 560u {filt_high_max} 600u {filt_high_max})
 
 * DEVICE UNDER TEST
 Xdut inp inn out vldo ib 0 demod_comparator
@@ -38,19 +44,31 @@ Xidle 0 0 0 0 idle_dout 0 demod
 .control
 set num_threads=1
 save v(inp) v(inn) v(out)
-tran 20n 400u 0 20n
+tran 20n 600u 0 20n
 
-meas tran level_low find v(inn) at=100u
-meas tran level_high find v(inn) at=300u
-meas tran up_low find v(inp) when v(out)=0.55 rise=1 from=1u to=199u
-meas tran down_low find v(inp) when v(out)=0.55 fall=1 from=1u to=199u
-meas tran up_high find v(inp) when v(out)=0.55 rise=1 from=202u to=399u
-meas tran down_high find v(inp) when v(out)=0.55 fall=1 from=202u to=399u
+* LEVELS
+* out must be low at FILT's carrier level and high at its notch level at both ends
+meas tran out_low_carrier find v(out) at=8u
+meas tran out_low_notch find v(out) at=138u
+meas tran out_high_carrier find v(out) at=308u
+meas tran out_high_notch find v(out) at=438u
+let stuck = 0
+if out_low_carrier gt 0.55 or out_high_carrier gt 0.55 or out_low_notch lt 0.55 or out_high_notch lt 0.55
+  let stuck = 1
+end
 
-let offset_low = ((up_low + down_low)/2 - level_low)*1000
-let offset_high = ((up_high + down_high)/2 - level_high)*1000
-let hysteresis_low = (up_low - down_low)*1000
-let hysteresis_high = (up_high - down_high)*1000
+* TRIPS
+meas tran level_low find v(inp) at=100u
+meas tran level_high find v(inp) at=400u
+meas tran up_low find v(inn) when v(out)=0.55 rise=1 from=20u to=130u
+meas tran down_low find v(inn) when v(out)=0.55 fall=1 from=150u to=260u
+meas tran up_high find v(inn) when v(out)=0.55 rise=1 from=320u to=430u
+meas tran down_high find v(inn) when v(out)=0.55 fall=1 from=450u to=560u
+
+let offset_low = (level_low - (up_low + down_low)/2)*1000
+let offset_high = (level_high - (up_high + down_high)/2)*1000
+let hysteresis_low = (down_low - up_low)*1000
+let hysteresis_high = (down_high - up_high)*1000
 
 let offset = offset_low
 if abs(offset_high) gt abs(offset_low)
@@ -63,5 +81,8 @@ end
 
 echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hysteresis"
+echo "hysteresis_low_mv = $&hysteresis_low"
+echo "hysteresis_high_mv = $&hysteresis_high"
+echo "levels_wrong = $&stuck"
 .endc
 .end

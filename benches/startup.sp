@@ -1,4 +1,4 @@
-* Start-up of reference, LDO and POR: slow rail ramp, power-down release, power-down pulse
+* Start-up of reference, LDO and POR: slow rail ramp, power-down release, power-down pulse, release on a 3.0 V rail
 
 .option method=gear reltol=1e-4
 
@@ -20,10 +20,31 @@ cload vldo 0 100p
 rdem vldo ib_dem 100k
 xload load_y rst_n vldo 0 sg13g2_inv_1
 crst rst_n 0 20f
+* The inverter's output gets the next gate's input. Left bare, it switched in picoseconds when
+* RST_N rose, and ngspice stopped there with a too small timestep at some rails.
+cnext load_y 0 5f
+
+* SECOND COPY ON A 3.0 V RAIL
+* At +10 dBm the clamp holds the rail near 3.0 V when PD falls, whatever the corner's own rail.
+* The rail charges in 10 us from empty with PD high, and PD falls at 60 us.
+vrail_hi rail_hi 0 pwl(0 0 10u 3.0)
+rrail_hi rail_hi vrect_hi 10
+xstore_hi vrect_hi 0 cap_cmim w=632u l=632u
+vpd_hi pdin_hi 0 pwl(0 0 10u 3.0 60u 3.0 60.01u 0)
+rpd_hi pdin_hi pd_hi 1k
+xref_hi vrect_hi pd_hi vref_hi ib_ldo_hi ib_por_hi ib_dem_hi 0 reference
+xldo_hi vrect_hi vref_hi ib_ldo_hi pd_hi vldo_hi 0 ldo
+xpor_hi vldo_hi pd_hi ib_por_hi rst_n_hi 0 por
+rload_hi vldo_hi 0 220k
+cload_hi vldo_hi 0 100p
+rdem_hi vldo_hi ib_dem_hi 100k
+xload_hi load_y_hi rst_n_hi vldo_hi 0 sg13g2_inv_1
+crst_hi rst_n_hi 0 20f
+cnext_hi load_y_hi 0 5f
 
 .control
 set num_threads=1
-save v(vrect) v(vref) v(vldo) v(rst_n)
+save v(vrect) v(vref) v(vldo) v(rst_n) v(vref_hi) v(vldo_hi) v(rst_n_hi)
 tran 20n 230u 0 50n
 
 * settled values before power-down and before the pulse
@@ -52,7 +73,19 @@ let t_rel = vecmax(time*rel_win*rel_bad) - 150e-6
 if t_rel < 0
   let t_rel = 0
 end
-let t_start_us = 1e6*max(t_ramp, t_rel)
+
+* reference after power-down release on the 3.0 V rail
+meas tran vref_hi_end find v(vref_hi) at=229u
+meas tran vldo_hi_end find v(vldo_hi) at=229u
+let hi_win = (time ge 60e-6)*(time le 229e-6)
+let hi_bad = abs(v(vref_hi) - vref_hi_end) gt 0.02*vref_hi_end
+let t_hi = vecmax(time*hi_win*hi_bad) - 60e-6
+if t_hi < 0
+  let t_hi = 0
+end
+let t_start_hi_us = 1e6*t_hi
+echo "t_start_hi_us = $&t_start_hi_us"
+let t_start_us = 1e6*max(max(t_ramp, t_rel), t_hi)
 
 * A core that never starts holds VREF near zero, which must not read as settled
 if vref_ramp < 0.35
@@ -61,14 +94,22 @@ end
 if vref_rel < 0.35
   let t_start_us = 50
 end
+if vref_hi_end < 0.35
+  let t_start_us = 50
+end
 echo "t_start_us = $&t_start_us"
 
 * LDO within 2% and staying, POR release
 let ldo_bad = abs(v(vldo) - vldo_rel) gt 0.02*vldo_rel
 let t_ldo_us = 1e6*(vecmax(time*rel_win*ldo_bad) - 150e-6)
 echo "t_ldo_us = $&t_ldo_us"
-let t_por_us = 1e6*(vecmin(time + (v(rst_n) lt 0.5*v(vldo)) + (time lt 150e-6)) - 150e-6)
+let t_por_us = 1e6*(vecmin(time + (v(rst_n) lt 0.5*v(vldo)) + (v(vldo) lt 0.5) + (time lt 150e-6)) - 150e-6)
 echo "t_por_us = $&t_por_us"
+let ldo_hi_bad = abs(v(vldo_hi) - vldo_hi_end) gt 0.02*vldo_hi_end
+let t_ldo_hi_us = 1e6*(vecmax(time*hi_win*ldo_hi_bad) - 60e-6)
+echo "t_ldo_hi_us = $&t_ldo_hi_us"
+let t_por_hi_us = 1e6*(vecmin(time + (v(rst_n_hi) lt 0.5*v(vldo_hi)) + (v(vldo_hi) lt 0.5) + (time lt 60e-6)) - 60e-6)
+echo "t_por_hi_us = $&t_por_hi_us"
 
 * RST_N low during the pulse and back afterwards
 let pulse_min = vecmin(v(rst_n) + 10*((time lt 200.5e-6) + (time gt 203e-6)))

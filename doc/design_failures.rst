@@ -8,6 +8,11 @@ sign-off figures are in the README.
 Multiplier and clamp
 --------------------
 
+- **First n-well forward biased to the substrate.** XD1's n-well sat on n1, which went to -0.7 V at
+  -6 dBm and -1.4 V at +10 dBm. XD1 is now an NMOS in an isolated p-well on VSS with its n-ring on
+  VRECT. Its own source junction in the p-well still conducts in the rectifying direction, and the
+  parasitic NPN into the n-ring is not modelled.
+
 - **Clamp overshoot at notch edges.** Without a gate capacitor the clamp's shunt followed the rail only
   through its 8 Mohm sense resistor. The rail sagged 0.44 V at a +10 dBm notch and overshot to 3.14 V
   at slow when the carrier returned. A 1 pF cap_cmim from VRECT to the shunt gate now makes the gate
@@ -40,7 +45,7 @@ Reference, LDO and POR
 - **Rail step of 1.56% at slow.** The start-up current limiter was active in normal operation at slow.
   It was widened and its reference device lengthened.
 
-- **Slow wake-up on a high rail (not fixed yet).** At +10 dBm the clamp holds the rail near 2.8 to 2.9 V
+- **Slow wake-up on a high rail (fixed).** At +10 dBm the clamp holds the rail near 2.8 to 2.9 V
   when PD is released. There the reference's core starts at once, but VREF then climbs for 13 us at tt
   and 33 us at slow, so VLDO and RST_N follow late. At slow and +10 dBm the frame is lost and the wake,
   decode, pulse and LDO rows fail. The start-up bench, run by hand at slow with a 2.9 V rail, shows the
@@ -49,10 +54,30 @@ Reference, LDO and POR
   ends as soon as ng rises, which takes 0.2 us at 2.0 V but under 0.1 us at 2.8 V. At 2.0 V the kick has
   charged node t (the lv device's source and well) to 0.7 V by then. At 2.8 V node t is left near 0 V and
   charges from the 170 nA branch for about 10 us, and VREF follows it. The kick must charge t as well,
-  or end on t instead of ng. The rows stand in the pending list until that is done.
+  or end on t instead of ng. The kick now ends only once both ng and t are up, through md in series
+  with a new device mdt whose gate is on t. VREF settles in 2.0 to 4.3 us after release on rails from
+  1.5 to 3.0 V at every corner (start-up bench, schematic).
+- **LDO slow to settle after a hard kick.** With 1 um kick devices the core's bias overshot by about
+  two orders of magnitude and upset the LDO's integrator, so VLDO took 11 us to come within 2% at slow
+  on a 3.0 V rail. m5 and m5p are now 2 um long, which brings it to 8.6 to 9.5 us.
+- **Start-up bench stopped with "timestep too small" as RST_N rose.** Wire loads on the POR trigger's
+  inner nodes and 5 fF on the bench inverter's output let every configured corner and crossing run. One
+  scratch case (ff MOS, wcs passives, 3.0 V rail) still stops, and its cause was not found.
 
 Demodulator
 -----------
+
+- **Doubler over the thick-oxide rating at +10 dBm.** With XD1 clamping ac to VSS, ac swung from
+  -0.9 to +3.7 V, so the doubler devices saw 3.3 to 3.5 V and ac forward biased its n+ diffusion to the
+  substrate. A 73 fF capacitor to ground now halves the carrier at ac and XD1 clamps to VLDO, so the
+  doubler devices see at most 1.5 V, and ac stays above ground while VLDO is up.
+- **Match detuned by the attenuator.** The new demodulator load of about 40 fF dropped the multiplier
+  current from 34.5 to 27.2 uA at tt and -6 dBm. The load-side capacitor was re-tuned from 0.29 to
+  0.255 pF (35.3 uA).
+- **Pulses narrowed at slow, -6 dBm.** With ENV's notch level lifted by the clamp to VLDO, its 1 Mohm
+  fall made DOUT fall 0.44 us late and rise 0.16 us late (0.34 us of error in a schematic rf_decode run
+  at slow). The divider was halved to 0.5 Mohm, which gave 0.095 us in demod_frame at slow and the
+  1.1 V RF peak. It doubles the doubler's current from VLDO, about 1.4 uA at -6 dBm.
 
 - **Hysteresis fell from 38 to 14 mV at fast.** A cross-coupled load leaked on its off side at ff and
   70 C, and the kit's width effect changed a 6u/4u mirror ratio to 1.92. The comparator now steers a
@@ -73,8 +98,31 @@ Benches
   45 CPU minutes.
 - **The locked frame rows could not run at the corners.** The sign-off command refuses a row over corners
   of different rails unless the deck uses the rail voltage or the row gives a reason. The frame bench has no
-  rail supply, so own rows with a reason stand in for the locked ones.
+  rail supply. The locked rows now carry that reason, so they run at every corner and the own stand-in
+  rows were removed.
+- **Mismatch frames on the whole macro cost 110 CPU minutes.** The decode and pulse mismatch rows now run
+  the demodulator alone on a DC-fed VLDO, with RF at the pin level that the whole macro reaches at
+  -6 dBm. The saving is smaller than hoped. The demodulator alone takes about 1 ms a time point against
+  about 1.4 ms for the macro, because the carrier sets the number of points, so one frame costs about
+  10 CPU minutes against 13.
+- **CPU minutes depend on the load of the machine.** The same 1 us demodulator run took 18 CPU seconds
+  with five jobs on the eight cores and 87 with fourteen. Run times in the README are taken from the
+  sign-off run, where the command keeps eight jobs at most.
+- **Step limit.** One demodulator frame at tt and the -6 dBm pin level was run with 45, 90 and 110 ps
+  step limits (outside CI). Against 45 ps, the 90 ps run moved FILT by at most 0.15% and ENV by 4 mV,
+  and no DOUT edge by more than 1 ns. Every frame bench now runs at 90 ps, which halves the time points
+  of the 45 ps run and saves about a fifth against the 65 ps used before. A whole-macro rf_decode frame
+  at 45 ps was started for the same comparison and stopped unfinished, because the machine was shared
+  with other runs. For the whole macro we rely on the review's 3 us slice at tt and -6 dBm, where 90 ps
+  moved FILT by 0.5% against 45 ps.
 
+- **Device-voltage bench start.** Empty multiplier stages put 4 V across XD4, and a rail started at the
+  clamp's level overshot while the shunt's gate charged. The bench sets the stage nodes and starts the
+  rail at 2.2 V. The release case starts with uic, because the operating point with PD asserted failed
+  on the isolbox diodes.
+- **The quiescent bench passed with the macro off.** PD was held low from the start, so the reference
+  started only through ngspice's transient fallback. The bench now releases PD with an edge and prints
+  no figure unless RST_N is high and VLDO is within 5%.
 - **A reference that never starts passed the start-up row.** With VREF near zero, "within 2% of its
   final value" held at once. The start-up bench now reports the whole window when VREF does not reach
   0.35 V.

@@ -5,8 +5,7 @@ The plan was reviewed before design work by reading the specification, the plan 
 limits, and working concrete cases through it by hand. Nothing was simulated in the review itself.
 Each finding below was fixed in the plan or the circuit, and no limit was eased. The last column names
 the bench, row or test that now covers the case. A run named there is a row of the
-sign-off configuration unless it says otherwise, and its present result is in the README's table. The
-locked frame rows are run through their stand-in rows, which hold the same limits at every corner.
+sign-off configuration unless it says otherwise, and its present result is in the README's table.
 
 First review
 ------------
@@ -25,14 +24,14 @@ First review
      - Multiplier n-wells tied to the anode forward-bias the drain junction in every reverse
        half-cycle, passing tens of uA to the substrate, so the rail cannot reach 1.8 V at -6 dBm.
      - Each n-well is tied to its own cathode (gate-drain node). Junction areas are given.
-     - rf_decode at slow, -6 dBm (decode_low_stand_in, ldo_low_stand_in)
+     - rf_decode at slow, -6 dBm (decode_low, ldo_low)
    * - R2
      - high
      - The doubler's envelope spans about 0.6 to 1.9 V over the input span, so the trip level
        leaves a PMOS pair's input range on a 1.045 V supply at +10 dBm.
      - An rhigh divider scales ENV into the comparator's range and sets its fall time. The
        comparator has a PMOS input pair.
-     - comparator bench at the FILT levels of both span ends; rf_decode decode_high_stand_in
+     - comparator bench at the FILT levels of both span ends; rf_decode decode_high
        and decode_sensitivity
    * - R3
      - high
@@ -40,20 +39,20 @@ First review
        multiplier and clamp, so pulse widths miss 0.3 us.
      - Averaging time constant of at least 100 us with a tap for the frame mean; 0.2 us notch
        edges; budget terms for drift and compression.
-     - rf_decode pulse_low_stand_in and pulse_high_stand_in; model_pulse and model_agreement
+     - rf_decode pulse_low and pulse_high; model_pulse and model_agreement
        (model not built yet)
    * - R4
      - high
      - A reference resting on one threshold moves 3.7 to 7.5% at the corners, so VLDO leaves
        its 5% window before any offset or ripple.
      - VREF rests on a difference of two thresholds; VREF is printed by the LDO bench.
-     - ldo_dc (prints VREF); ldo_mismatch; ldo_low_stand_in and ldo_high_stand_in; ldo_skew
+     - ldo_dc (prints VREF); ldo_mismatch; ldo_low and ldo_high; ldo_skew
    * - R5
      - high
      - +10 dBm notches step the rail by about 0.15 V within 0.5 us; with a supply gain near 1
        above the loop bandwidth VLDO moves by about 11%.
      - Capacitor from the pass gate to VRECT; rail steps in the ripple budget.
-     - ldo_loop (0.3 V, 0.2 us rail step); ldo_high_stand_in
+     - ldo_loop (0.3 V, 0.2 us rail step); ldo_high
    * - R6
      - high
      - Breaking the LDO loop at the pass gate removes the Miller and gate load from the
@@ -66,7 +65,7 @@ First review
        from VLDO and RST_N alone.
      - Delimiter edge at 19.5 us after release; the delimiter width is judged like every pulse;
        t_wake includes DOUT agreeing with the carrier.
-     - wake_low_stand_in and wake_high_stand_in; the late-valid demodulator case of the
+     - wake_low and wake_high; the late-valid demodulator case of the
        measurement's tests
    * - R8
      - medium
@@ -79,7 +78,7 @@ First review
      - A 2.6 V clamp knee reaches 2.97 to 3.05 V at slow and cold with 2 mA, and leaks about
        70 nA at 1.8 V at fast and hot.
      - Knee near 2.5 V at typical, shunt overdrive at most 0.1 V for 2 mA at slow.
-     - rail_high_stand_in at slow; pdown at fast, 0 and 70 C
+     - rail_high at slow; pdown at fast, 0 and 70 C
    * - R10
      - medium
      - One rf_decode run and the whole CI exceeded their time-outs by the plan's own estimate.
@@ -122,3 +121,84 @@ Second review
        from separate process steps and can move apart. With lv slow and hv fast VREF moves 21%.
      - None yet. A core that holds under this skew has not been found. The case is kept as a row.
      - ldo_skew (own row, typical, failing and listed in signoff/pending)
+
+Review of the first landing
+---------------------------
+
+The landed netlists, benches and pending list were read, a clean clone's CI was run, and short runs of
+the whole macro at the span's ends were made. The findings below went into the next work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - The nine locked frame rows gave no reason, and their bench has no rail supply, so the sign-off
+       command would not run them over corners of different rails. Own stand-in rows judged them.
+     - The locked rows now carry their reason and run at every corner. The stand-ins were removed.
+     - decode_low, decode_high, pulse_low, pulse_high, ldo_low, ldo_high, rail_high, wake_low,
+       wake_high
+   * - V2
+     - high
+     - At slow and +10 dBm the clamp holds the rail near 2.9 V at power-down release. The reference's
+       kick ended before node t was charged, VREF took about 33 us and the frame was lost. The start-up
+       bench ran each corner at its own rail only, so no block bench met slow process on a high rail.
+     - The kick now ends only once both ng and t are up. The start-up bench also releases PD on a rail
+       already at 3.0 V at every corner.
+     - reference_startup (both cases, every corner); decode_high, pulse_high, ldo_high and wake_high
+       at slow; the planted start-up fault
+   * - V3
+     - high
+     - At +10 dBm the doubler's node ac swung from -0.74 to +3.5 V with ENV at 2.84 V, so both doubler
+       devices saw about 3.5 V, and no row read a device voltage.
+     - A 73 fF capacitor from ac to ground halves the carrier at the doubler, and the clamp device XD1 now clamps ac to VLDO. The doubler devices see at most about 1.5 V. The match's load-side capacitor was re-tuned for the new load, and the divider was halved to keep the -6 dBm pulse width at slow.
+     - device_voltages bench, own rows device_hv_* and device_lv_* at every corner, held to the ratings of the SG13G2 Process Specification, sections 2.1, 2.2, 2.4 and 2.5
+   * - V4
+     - high
+     - CI took 375 CPU minutes, and the extracted demodulator, its own configuration and the model add
+       to it. Eight whole-macro mismatch frames cost 110 CPU minutes.
+     - Frame benches at a 90 ps step limit, checked against a 45 ps run of one demodulator frame.
+       Mismatch frames run the demodulator alone on a DC-fed VLDO. Both sign-off configurations run
+       at once in CI.
+     - CPU minutes of every bench in the README, from the clean-clone run
+   * - V5
+     - high
+     - AVG under long CW settles at 0.2 of ENV, above its precharged level. At slow, +10 dBm and
+       VLDO 1.045 V that is above the PMOS pair's input range, and no frame bench ran long enough to
+       show it. 80% depth at +10 dBm was never run on transistors.
+     - The precharge tap now sets AVG at 0.2 of the peak, the level it settles at under CW. At slow the comparator inputs stay between 0.015 and 0.57 V at both span ends, inside the pair's range.
+     - demod_cw_decode and demod_cw_pulse (own rows, slow, AVG started at its CW level, 100% depth); demod_frame at 80% depth and an RF peak of 2.4 V at every corner; comparator bench with AVG at its CW level
+   * - V6
+     - medium
+     - The crossings that the specification asks for (slow and cold at a high rail, fast and hot at
+       1.5 V, passives against transistors) were not run.
+     - Each supply block's shortest bench and the comparator bench run once at each crossing, by
+       ``make crossings``.
+     - doc/crossings.rst (outside CI)
+   * - V7
+     - medium
+     - The multiplier's first n-well swung to -0.7 V at -6 dBm and about -1.25 V at +10 dBm, and the
+       doubler's ac node to -0.7 V, forward-biasing junctions to the substrate. PSP has no substrate
+       terminal, so no run showed it.
+     - The multiplier's first diode is an NMOS in an isolated p-well on VSS, with the kit's isolbox junctions in the netlist and its n-ring on VRECT. The doubler clamp now holds ac above ground while VLDO is up. While VLDO is down ac still reaches about -0.97 V, which stays open.
+     - device_well_forward (own row, every corner, listed as unmet) and device_isolated_well
+   * - V8
+     - medium
+     - The quiescent bench held PD low from the start, so the reference started only through ngspice's
+       transient fallback. The planted start-up fault or a direct operating point would have passed
+       the 6 uA row with the macro off.
+     - The bench releases PD with an edge through 10 kohm, and prints no figure unless RST_N is high
+       and VLDO is within 5% of 1.1 V.
+     - quiescent_current
+   * - V9
+     - medium
+     - With lv fast against hv slow VREF rises about 21%, and VLDO reaches about 1.33 V, over the
+       thin-oxide rating of every device on VLDO.
+     - None yet. No attempt at another reference core was made in this work.
+     - ldo_skew (own row, typical)

@@ -1,43 +1,37 @@
 .subckt demod rf vldo ib rst_n dout vss
 
 * ENVELOPE DOUBLER
-XCc rf ac cap_cmim w=7.3u l=7.3u                                        ; 80 fF, well above the 10 fF on ac
-XD1 vss vss ac vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u  ; 2u: low drop at the -6 dBm peak current
+* XCc and XCa halve the carrier at ac, so the doubler's devices see under 2 V at +10 dBm.
+* XD1 clamps ac to VLDO instead of VSS. That keeps ac, an n+ diffusion in the substrate, above
+* ground, and the clamp's drop no longer comes off the -6 dBm envelope.
+XCc rf ac cap_cmim w=7.3u l=7.3u                                        ; 80 fF, with XCa sets ac at half of RF
+XCa ac vss cap_cmim w=7u l=7u                                           ; 73 fF, the smallest cap_cmim
+XD1 vldo vldo ac vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2u: low drop at the -6 dBm peak current
 XD2 env env ac env sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; as XD1, well on the cathode so no junction conducts backwards
 XCe env vss cap_cmim w=3.2u l=3.2u                                      ; 15 fF, XRf takes the rest of the ripple
-Cw_ac ac vss 3f
-Cw_env env vss 3f
 
 * DIVIDER AND CARRIER FILTER
-XRa env div1 vss rhigh w=0.5u l=237u                                    ; 0.7 Mohm, 1 Mohm in all sets a 0.12 us fall with XCc and XCe
-XRb div1 div2 vss rhigh w=0.5u l=33.8u                                  ; 100 kohm, div2 at 2/3 of div1
-XRc div2 vss vss rhigh w=0.5u l=67.6u                                   ; 200 kohm, div1 at 0.3 of env
+XRa env div1 vss rhigh w=0.5u l=118.5u                                  ; 350 kohm, 0.5 Mohm in all, so ENV falls fast enough at slow with the clamp on VLDO
+XRb div1 div2 vss rhigh w=0.5u l=16.9u                                  ; 50 kohm, div2 at 2/3 of div1
+XRc div2 vss vss rhigh w=0.5u l=33.8u                                   ; 100 kohm, div1 at 0.3 of env
 XRf div1 filt vss rhigh w=0.5u l=34u                                    ; 100 kohm, carrier filter with the pair's gate
-Cw_div1 div1 vss 2f
-Cw_div2 div2 vss 2f
-Cw_filt filt vss 3f
 
 * AVERAGING NODE
 XRavg div2 avg vss rhigh w=0.5u l=13500u                                ; 40 Mohm, 100 us with Cavg
 XCavg avg vss cap_cmim w=40.8u l=40.8u                                  ; 2.5 pF, area balanced against XRavg
-Cw_avg avg vss 3f
 
 * PEAK HOLD AND PRECHARGE
 * The precharge copies a held peak, not div2, because RST_N may rise inside a notch.
 XD3 peak peak ac peak sg13_hv_pmos w=0.4u l=0.4u ad=0.14p as=0.14p pd=1.48u ps=1.48u ; XD2 scaled to its load, so peak and env drop alike
 XCpk peak vss cap_cmim w=81.6u l=81.6u                                  ; 10 pF, holds through a 12.5 us delimiter
 XRp1 peak ptap vss rhigh w=0.5u l=1156u                                 ; 3.42 Mohm, 40 us hold with XCpk
-XRp2 ptap vss vss rhigh w=0.5u l=197u                                   ; 584 kohm, ptap at half the FILT carrier level, 1.3 us into XCavg
+XRp2 ptap vss vss rhigh w=0.5u l=288u                                   ; 854 kohm, ptap at 0.2 of the peak, the level AVG settles at under CW
 XMsw avg rst_b ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long L for low leakage onto avg
 XMrp rst_b rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives one gate
 XMrn rst_b rst_n vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; drives one gate
-Cw_peak peak vss 3f
-Cw_ptap ptap vss 2f
-Cw_rst_b rst_b vss 2f
 
 * COMPARATOR
 Xcmp avg filt notch vldo ib vss demod_comparator
-Cw_notch notch vss 2f
 
 * OUTPUT
 * DOUT is the NAND of the notch flag and RST_N, so it stays at 1 during reset.
@@ -55,14 +49,10 @@ XMb ib ib vldo vldo sg13_lv_pmos w=4.2u l=2u ng=7 ad=1.43p as=1.43p pd=9.88u ps=
 XMt tail ib vldo vldo sg13_lv_pmos w=10.8u l=2u ng=18 ad=3.67p as=3.67p pd=22.5u ps=22.5u   ; 514 nA tail, 0.15 V headroom at ss
 XMh hyst ib vldo vldo sg13_lv_pmos w=1.8u l=2u ng=3 ad=0.61p as=0.61p pd=4.84u ps=4.84u       ; K = 3/18 of the tail sets the window
 XMl o2 ib vldo vldo sg13_lv_pmos w=4.2u l=2u ng=7 ad=1.43p as=1.43p pd=9.88u ps=9.88u        ; 200 nA pull-up for o2
-Cw_tail tail vss 3f
-Cw_hyst hyst vss 2f
 
 * INPUT PAIR
 XM1 x1 inp tail tail sg13_lv_pmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; 18 um2 for 0.7 mV pair sigma
 XM2 o1 inn tail tail sg13_lv_pmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; matches XM1
-Cw_x1 x1 vss 3f
-Cw_o1 o1 vss 2f
 
 * MIRROR LOAD
 XM3 x1 x1 vss vss sg13_lv_nmos w=3u l=5u ad=1.02p as=1.02p pd=6.68u ps=6.68u        ; 15 um2 for 1 mV sigma, x1 near 0.2 V
@@ -77,6 +67,4 @@ XMsb o1 o2 hyst vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.
 XMn o2 o1 vss vss sg13_lv_nmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u       ; beats XMl with o1 at 0.45 V at ss
 XMip out o2 vldo vldo sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; drives the DOUT gate and XMsa
 XMin out o2 vss vss sg13_lv_nmos w=0.5u l=0.2u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; half of XMip for a mid-rail threshold
-Cw_o2 o2 vss 2f
-Cw_out out vss 2f
 .ends demod_comparator

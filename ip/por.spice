@@ -51,4 +51,7 @@ Cw_dl dl vss 2f
 Cw_okb okb vss 3f
 Cw_dly dly vss 3f
 Cw_s s vss 3f
+Cw_sout sout vss 3f
+Cw_pm pm vss 2f
+Cw_nm nm vss 2f
 .ends por

@@ -22,11 +22,14 @@ Xmn3 vref ng vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u 
 
 * START-UP
 * su follows pdb through xcc on a rail ramp and on power-down release, so m5 and m5p kick the core.
-* md discharges su once the core conducts. xkeep leaks more than md when the core is off.
+* The kick ends only once both ng and t are up. On a high rail ng rises within 0.1 us, and a kick
+* that ended on ng alone left t to charge from the starved core for tens of us.
+* xkeep leaks more than the md stack when the core is off.
 Xcc pdb su cap_cmim w=8.2u l=8.2u ; 100 fF kick
-Xm5 vrect su ng vss sg13_hv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; injects into ng
-Xm5p pg su vss vss sg13_hv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; pulls pg down with it
-Xmd su ng vss vss sg13_hv_nmos w=32u l=1u ng=4 ad=5.44p as=10.9p pd=34.7u ps=65u ; ends the kick as soon as ng is up
+Xm5 vrect su ng vss sg13_hv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; injects into ng, L=2u limits the overshoot on a 3 V rail
+Xm5p pg su vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; pulls pg down with it, so mp3 charges t
+Xmd su ng sx vss sg13_hv_nmos w=32u l=1u ng=4 ad=5.44p as=10.9p pd=34.7u ps=65u ; ends the kick once ng is up
+Xmdt sx t vss vss sg13_hv_nmos w=32u l=1u ng=4 ad=5.44p as=10.9p pd=34.7u ps=65u ; and once t is up, same size as md
 Xkeep su pdb pdb pdb sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.7u ps=8.7u ; off-state leakage only
 
 * BIAS OUTPUTS
@@ -43,6 +46,7 @@ Xspg pg pdb vrect vrect sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.
 Cw_ng ng vss 5f
 Cw_pg pg vss 5f
 Cw_su su vss 3f
+Cw_sx sx vss 2f
 Cw_t t vss 3f
 Cw_vref vref vss 5f
 .ends reference

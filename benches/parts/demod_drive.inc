@@ -22,12 +22,12 @@ Rdrive open rst_n 2k
 
 * DEMODULATOR FIXTURE
 * DC-fed VLDO, bias, RF, reset and the DOUT load around one demodulator
-.subckt demod_fixture rf vldo ib rst_n dout notch vss supply_v=1.1 rf_peak_v=1.25 depth=0.8
+.subckt demod_fixture rf vldo ib rst_n dout notch vss supply_v=1.1 rf_peak_v=1.25 depth=0.8 release=5u
 Vsupply supply vss {supply_v}
 Rsupply supply vldo 10
 Cdecouple vldo vss 100p
 Xbias ib vss bias_sink
 Xrf rf notch vss rf_pin rf_peak_v={rf_peak_v} depth={depth}
-Xreset rst_n vldo vss reset_driver release=5u
+Xreset rst_n vldo vss reset_driver release={release}
 Xdout_load dout vldo vss logic_load
 .ends

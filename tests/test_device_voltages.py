@@ -1,0 +1,68 @@
+import importlib.util
+import pathlib
+
+SPEC = importlib.util.spec_from_file_location(
+    "device_voltages", pathlib.Path(__file__).parent.parent / "scripts" / "device_voltages.py")
+device_voltages = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(device_voltages)
+
+NETLIST = """
+.subckt inner a b vss
+XM1 a b mid vss sg13_lv_nmos w=1u l=1u
+XM2 mid b a mid sg13_hv_pmos w=1u l=0.4u ; well on mid
+.ends
+.subckt outer x y vss
+Xi x y vss inner
+XN0 y y vss vss sg13_hv_nmos w=1u
++ l=1u
+XR y vss vss rhigh w=0.5u l=10u
+.ends
+.subckt isolated p q vss
+XD1 vss vss q vss sg13_hv_nmos w=1u l=1u
+Xiso vss p vss isolbox w=5u l=5u
+.ends
+"""
+
+
+def flat(cell, ports):
+    cells = device_voltages.subcircuits(NETLIST)
+    return device_voltages.flatten(cells, cell, "xtop", ports, [])
+
+
+def test_nets_map_through_ports_and_keep_inner_names():
+    devices = {device["name"]: device for device in flat("outer", ["in", "out", "0"])}
+    assert set(devices) == {"xtop.xi.xm1", "xtop.xi.xm2", "xtop.xn0"}
+    assert devices["xtop.xi.xm1"]["nodes"] == ["in", "out", "xtop.xi.mid", "0"]
+    assert devices["xtop.xn0"]["nodes"] == ["out", "out", "0", "0"]
+
+
+def test_nmos_on_an_isolbox_well_is_isolated():
+    devices = {device["name"]: device for device in flat("isolated", ["vrect", "n1", "0"])}
+    assert devices["xtop.xd1"]["isolated"]
+    assert devices["xtop.xiso"]["nodes"] == ["0", "vrect", "0"]
+
+
+def test_substrate_diffusion_sets_the_lowest_well_voltage():
+    devices = flat("outer", ["in", "out", "0"]) + flat("isolated", ["vrect", "n1", "0"])
+    rows = {}
+    for index, device in enumerate(devices):
+        if device["model"] == "isolbox":
+            rows[index] = [-2.5, 2.5]
+        elif device["name"] == "xtop.xd1":
+            rows[index] = [3.0, 0.0, 3.0, 0.0, -0.9, 0.0]
+        elif device["name"] == "xtop.xi.xm1":
+            rows[index] = [1.3, 0.2, 1.1, -0.05, 0.0, 0.0]
+        else:
+            rows[index] = [0.5, 0.5, 0.5, 0.0, 0.0, 0.1]
+    figures = device_voltages.worst(devices, {"deck": rows})
+    assert figures["well_min_v"][0] == -0.05
+    assert figures["isolated_junction_forward_v"][0] == 0.9
+    assert figures["isolated_well_forward_v"][0] == -2.5
+    assert figures["lv_gs_max_v"][0] == 1.3
+    assert figures["hv_gs_max_v"][0] == 3.0
+    assert figures["hv_short_max_v"][0] == 0.5
+
+
+def test_lengths_read_with_and_without_a_suffix():
+    assert device_voltages.length("0.45u") == 0.45e-6
+    assert device_voltages.length("4.5e-07") == 4.5e-07
