@@ -5,13 +5,8 @@ device_carrier: whole macro running at +10 dBm from the 50 ohm source, with a 10
 .include $ROOT/benches/parts/match.inc
 .include $ROOT/ip/haawakefront.spice
 
-Xsource src notch 0 rf_source pin_dbm={pin_dbm} depth=1
-Xmatch src rf pimatch
-Xpd pd pdwave vrect 0 pd_driver
+Xfixture rf vldo pd rst_n dout notch pdwave vrect 0 macro_fixture pin_dbm={pin_dbm} depth=1
 Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
-Xbaseband vldo 0 baseband_load
-Xrst_load rst_n vldo 0 logic_load
-Xdout_load dout vldo 0 logic_load
 
 * STIMULUS
 * Carrier, a 0.8 us notch with 0.2 us edges, and the carrier again, which is when the clamp overshoots
