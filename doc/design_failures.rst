@@ -126,3 +126,15 @@ Benches
 - **A reference that never starts passed the start-up row.** With VREF near zero, "within 2% of its
   final value" held at once. The start-up bench now reports the whole window when VREF does not reach
   0.35 V.
+
+- **The clean-clone CI did not finish in its 120 minutes.** Both sign-off configurations ran at once, the
+  macro on five cores and the drawn demodulator on three. The demodulator's configuration passed after
+  68 minutes (its seven extracted frame runs about 23 minutes each); the macro's was still running when
+  the CI was stopped. A `signoff sim` of rf_decode at all seven of its points, on seven of the eight cores,
+  then showed the cause: each whole-macro frame takes over 45 CPU minutes at the 90 ps step, not the 20
+  to 29 that were assumed from the earlier sign-off run. A 1 us slice from the start of the frame costs
+  45 CPU seconds on the present circuits with two runs on the machine and 49 with eight, and 47 with
+  eight on the circuits of the earlier landing, so neither the circuit changes nor the load explain it. The frame runs alone exceed
+  the 30-minute limit for one run, and the whole CI cannot fit in 120 minutes until their cost is cut.
+  `.ci/run` now runs the configurations one after the other, each on every core, so that no more
+  ngspice runs than cores are live.

@@ -20,42 +20,45 @@ by a steered share of its tail current.
 
 ## Results
 
-The circuits changed after the last whole sign-off run: the reference's start-up, the multiplier's first
-diode, the demodulator's doubler, divider and precharge tap, and the match's load-side capacitor. The
-clean-clone CI run of this commit is the first `signoff run` on them. Until it is read, the whole-macro
-figures below are those of the previous sign-off run, on the previous circuits, and are marked so. Every
-other figure comes from a `signoff sim` run of one bench on this commit's schematics, named beside it.
-Everything not met is listed in `signoff/pending`.
+Whole-macro figures come from one `signoff sim signoff/haawakefront.toml rf_decode` of this commit's
+schematics, all seven points of the locked rows at their corners (the "rf_decode sim" below). The
+demodulator configuration's rows come from its `signoff run` in the CI of this commit's parent state,
+on the extracted demodulator. Other figures come from a `signoff sim` run of one bench, named beside
+it. No whole `signoff run` of the macro's configuration has finished on these circuits. Everything not
+met is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | previous sign-off run |
-| decode_high: bit errors, +10 dBm, 100% | 0 | 0 at tt and fast, 5 at slow | slow | previous sign-off run, before the start-up fix |
-| pulse_low, pulse_high | 0.3 us | 0.193 us, and 0.105 us at tt for +10 dBm | slow | previous sign-off run |
-| ldo_low, ldo_high | 5% | 1.42%, and 1.41% at tt for +10 dBm | fast | previous sign-off run |
-| rail_high | 3.0 V | 2.900 V | slow | previous sign-off run |
-| wake_low, wake_high | 20 us | 9.00 us, and 17.2 us at tt for +10 dBm | slow | previous sign-off run |
+| function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | rf_decode sim, schematic |
+| decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | rf_decode sim, schematic |
+| pulse_low: -6 dBm | 0.3 us | 0.255 us (tt 0.210, slow 0.168) | fast | rf_decode sim, schematic |
+| pulse_high: +10 dBm | 0.3 us | 0.145 us (tt 0.115, slow 0.082) | fast | rf_decode sim, schematic |
+| ldo_low, ldo_high | 5% | 2.31% at -6 dBm, 3.50% at +10 dBm | fast | rf_decode sim, schematic |
+| rail_high | 3.0 V | 2.898 V | slow | rf_decode sim, schematic |
+| wake_low, wake_high | 20 us | 9.16 us at -6 dBm, 9.74 us at +10 dBm | slow | rf_decode sim, schematic |
+| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.155 us | tt | rf_decode sim, schematic |
 | reference_startup, both cases | 10 us | 3.96 us (3.0 V rail case 2.29 us at slow, was 36.9 us) | fast | startup, each corner |
 | quiescent_current, PD released by an edge | 6 uA | 2.11 uA, RST_N high, VLDO 1.0997 V | tt | quiescent |
 | powerdown_current | 300 nA | 87.9 nA | fast, 70 C | pdown |
 | ldo_stability | 45 deg | 54.7 deg | slow | ldo_loop |
 | ldo_mismatch, 30 samples | 5% | 0.696% | tt | ldo_dc |
 | decode_mismatch, pulse_mismatch | 0, 0.3 us | 0 errors, 0.021 us (nominal sample) | tt | demod_mc, demodulator alone |
-| demod_frame (demodulator configuration) | 0.3 us | 0.095 us at 1.1 V peak, 0.020 us at 2.4 V | slow | demod_frame, schematic |
-| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.160 us, AVG started at 0.335 V | slow | demod_cw, schematic |
+| demod_frame (demodulator configuration) | 0.3 us | met at every corner and both RF levels | all | CI sign-off run of the demodulator configuration, extracted |
+| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | met | slow | the same run, extracted; schematic 0 errors, 0.160 us |
 | device_hv_* (own) | 3.3 V | 3.026 V (the clamped rail) | slow | device_voltages, before the divider change |
 | device_lv_* (own) | 1.65 V | 1.252 V (VLDO during start-up) | fast | device_voltages, before the divider change |
 | device_well_forward (own) | -0.3 V | -0.98 V, ac while VLDO is down | slow | device_voltages, not met |
 | ldo_skew (own) | 5% | 20.9% | tt | skew, not met |
 | model_decode, model_pulse, model_agreement | | | | model not built |
 
-The demodulator is drawn (layout/demod.tcl). It passes the kit's KLayout DRC with no error and LVS in
-netgen in a `signoff run signoff/demod.toml --only drc,lvs` of this commit, and its area is 59,306 um2.
-The planted layout fault (the comparator's inputs crossed at the pair) is caught by LVS, in a run of
-the layout before the divider change. Its extracted netlist has 2.0 pF of wiring, 1.7 pF of it on the
-inner nodes of the averaging resistor's 90 segments, and a frame on it took 22 minutes even with KLU.
-The macro's rows therefore still simulate the demodulator's schematic, which has lost its estimated wire
-loads, and this stands in `signoff/pending`.
+The demodulator is drawn (layout/demod.tcl). In the CI's `signoff run signoff/demod.toml` of this
+layout it passed the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction, its
+rows on the extracted netlist and the planted layout fault (the comparator's inputs crossed at the pair,
+caught by LVS); the verdict was SIGNOFF PASS, and its area is 59,306 um2. Its extracted netlist holds 64
+MOS (the mirror fingers and the pair's halves count one by one), 114 rhigh segments (90 of them the
+averaging resistor) and 917 wiring capacitors, against 25 MOS and 8 resistors in the schematic, and a
+frame on it takes about 23 minutes against 7. The macro's rows therefore still simulate the
+demodulator's schematic, which has lost its estimated wire loads, and this stands in `signoff/pending`.
 
 ![demodulator layout](doc/demod_layout.png)
 
@@ -107,20 +110,23 @@ carrier sets the number of points. CPU minutes also depend strongly on how loade
 
 | Bench | Runs | Minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 25 to 29 CPU at 65 ps | previous sign-off run |
-| demod_mc, demodulator alone | 8 samples | 10 CPU at 65 ps, idle machine | signoff sim, tt |
+| rf_decode | 7 | 49 to 60 CPU, 67 at slow +10 dBm | rf_decode sim, seven runs on seven of eight cores |
+| demod_mc, demodulator alone | 8 samples | about 7 CPU | signoff sim, tt |
 | demod_frame, schematic | 6 | 6 to 7 wall | signoff sim, slow and tt |
-| demod_frame, extracted, KLU | 6 | about 22 wall | layout runs |
-| demod_cw | 1 | 6 to 7 wall | signoff sim, slow |
+| demod_frame and demod_cw, extracted, KLU | 7 | about 23 wall | CI sign-off run, eight jobs on the machine |
 | device_voltages | 3 | 3 to 4 CPU | signoff sim, each corner |
-| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps | previous sign-off run |
+| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps on the earlier circuits; not measured since | previous sign-off run |
 | startup | 3 | 0.5 CPU | signoff sim |
 | comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.4 CPU | signoff sim |
 
-`.ci/run` prints the CPU minutes of both sign-off runs and the wall minutes of every run of every bench
-(scripts/cpu_minutes.py). The last clean clone whose time was recorded took 375 CPU minutes, on the
-previous circuits. The extracted demodulator's configuration adds about 150 CPU minutes, so this
-commit's run is expected over the 250 CPU minutes that the project aims at.
+The rf_decode runs cost about twice what the earlier sign-off run recorded. A 1 us slice at the start of
+the frame took 45 CPU seconds with two runs on the machine and 49 with eight on these circuits, and 47
+with eight on those of the earlier landing, so neither the circuit changes nor the load explain the gap;
+the earlier figures are not trusted. On these figures the whole CI needs about 650 CPU minutes, over the
+250 that the project aims at, and every rf_decode run is over the 30 minutes allowed for one run. This
+stands in `signoff/pending` as run_time. The last clean-clone CI, with both configurations at once, did not
+finish in 120 minutes; `.ci/run` now runs them one after the other on every core, and
+`scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every run.
 
 ## Running it
 
@@ -131,7 +137,7 @@ Everything not met yet is listed in `signoff/pending`.
 On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`:
 
 ```
-make rf_decode      # the main bench, rf_decode at typical (three input levels, about 27 CPU minutes each)
+make rf_decode      # the main bench, rf_decode at typical (three input levels, about 50 to 60 CPU minutes each)
 make test           # the tests of the measurement code (pytest)
 make layout         # the demodulator's GDS, from layout/demod.tcl
 ```
