@@ -136,5 +136,6 @@ Benches
   45 CPU seconds on the present circuits with two runs on the machine and 49 with eight, and 47 with
   eight on the circuits of the earlier landing, so neither the circuit changes nor the load explain it. The frame runs alone exceed
   the 30-minute limit for one run, and the whole CI cannot fit in 120 minutes until their cost is cut.
-  `.ci/run` now runs the configurations one after the other, each on every core, so that no more
-  ngspice runs than cores are live.
+  `.ci/run` now starts the macro's configuration on every core, and the demodulator's once no more than
+  half the cores run ngspice, so that the extracted frames fill the cores that the macro's last runs
+  leave idle.

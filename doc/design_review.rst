@@ -164,8 +164,8 @@ the whole macro at the span's ends were made. The findings below went into the n
      - CI took 375 CPU minutes, and the extracted demodulator, its own configuration and the model add
        to it. Eight whole-macro mismatch frames cost 110 CPU minutes.
      - Frame benches at a 90 ps step limit, checked against a 45 ps run of one demodulator frame.
-       Mismatch frames run the demodulator alone on a DC-fed VLDO. The sign-off configurations run one
-       after the other on every core. Not met: each rf_decode run takes 49 to 67 CPU minutes and the
+       Mismatch frames run the demodulator alone on a DC-fed VLDO. The demodulator's configuration starts
+       in CI once the macro's leaves half the cores idle. Not met: each rf_decode run takes 49 to 67 CPU minutes and the
        whole CI about 650; listed as run_time in the pending list.
      - CPU minutes of every bench in the README, from a signoff sim of rf_decode's seven points and the CI run of the demodulator configuration
    * - V5

@@ -125,7 +125,8 @@ with eight on those of the earlier landing, so neither the circuit changes nor t
 the earlier figures are not trusted. On these figures the whole CI needs about 650 CPU minutes, over the
 250 that the project aims at, and every rf_decode run is over the 30 minutes allowed for one run. This
 stands in `signoff/pending` as run_time. The last clean-clone CI, with both configurations at once, did not
-finish in 120 minutes; `.ci/run` now runs them one after the other on every core, and
+finish in 120 minutes; `.ci/run` now starts the macro's configuration on every core and the demodulator's once half the cores
+are free, and
 `scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every run.
 
 ## Running it
