@@ -13,6 +13,11 @@ Xbaseband vldo 0 baseband_load
 Xrst_load rst_n vldo 0 logic_load
 Xdout_load dout vldo 0 logic_load
 
+* CONVERGENCE
+* The isolbox junction of the multiplier's first diode stops the operating point with PD high at 0 C.
+* 1 Tohm from every node to ground lets it converge; on a 2 V rail it adds at most a few pA a node.
+.option rshunt=1e12
+
 * Currents come from a transient, because a failed operating point falls back to one silently
 .control
 save i(Vrail) v(vldo)

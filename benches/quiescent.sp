@@ -41,6 +41,11 @@ echo "iclamp_na = $&iclamp_na"
 echo "vldo_q_v = $&vldo_end"
 echo "rst_n_q_v = $&rst_end"
 
+* CONVERGENCE
+* The isolbox junction of the multiplier's first diode stops the operating point with PD high at 0 C.
+* 1 Tohm from every node to ground lets it converge; on a 2 V rail it adds at most a few pA a node.
+.option rshunt=1e12
+
 * RUNNING CHECK
 * The current counts only while the macro runs: VLDO within 5% of 1.1 V and RST_N high over the
 * whole window. Otherwise iq_ua is left out, so the row fails.

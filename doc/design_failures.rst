@@ -139,3 +139,9 @@ Benches
   `.ci/run` now starts the macro's configuration on every core, and the demodulator's once no more than
   half the cores run ngspice, so that the extracted frames fill the cores that the macro's last runs
   leave idle.
+
+- **The isolbox junction stopped the power-down operating point.** With PD high at 0 C, ngspice found
+  no operating point at tt and slow ("timestep too small" on the isolbox's inner diode of the
+  multiplier's first device), so pdown and quiescent printed no figure. Both decks now add 1 Tohm from
+  every node to ground (rshunt), which lets the operating point converge and adds at most a few pA a
+  node; powerdown_current reads 11 to 88 nA over the corners and quiescent_current 2.29 uA.

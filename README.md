@@ -38,11 +38,11 @@ met is listed in `signoff/pending`.
 | wake_low, wake_high | 20 us | 9.16 us at -6 dBm, 9.74 us at +10 dBm | slow | rf_decode sim, schematic |
 | decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.155 us | tt | rf_decode sim, schematic |
 | reference_startup, both cases | 10 us | 3.96 us (3.0 V rail case 2.29 us at slow, was 36.9 us) | fast | startup, each corner |
-| quiescent_current, PD released by an edge | 6 uA | 2.11 uA, RST_N high, VLDO 1.0997 V | tt | quiescent |
-| powerdown_current | 300 nA | 87.9 nA | fast, 70 C | pdown |
+| quiescent_current, PD released by an edge | 6 uA | 2.29 uA, RST_N high, VLDO 1.0997 V | tt | quiescent, signoff sim |
+| powerdown_current | 300 nA | 88.1 nA | fast, 70 C | pdown, signoff sim, every corner at 0 and 70 C |
 | ldo_stability | 45 deg | 54.7 deg | slow | ldo_loop |
 | ldo_mismatch, 30 samples | 5% | 0.696% | tt | ldo_dc |
-| decode_mismatch, pulse_mismatch | 0, 0.3 us | 0 errors, 0.021 us (nominal sample) | tt | demod_mc, demodulator alone |
+| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.036 us | tt | demod_mc, demodulator alone, signoff sim |
 | demod_frame (demodulator configuration) | 0.3 us | met at every corner and both RF levels | all | CI sign-off run of the demodulator configuration, extracted |
 | demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | met | slow | the same run, extracted; schematic 0 errors, 0.160 us |
 | device_hv_* (own) | 3.3 V | 3.026 V (the clamped rail) | slow | device_voltages, before the divider change |
