@@ -45,9 +45,9 @@ met is listed in `signoff/pending`.
 | decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.036 us | tt | demod_mc, demodulator alone, signoff sim |
 | demod_frame (demodulator configuration) | 0.3 us | met at every corner and both RF levels | all | CI sign-off run of the demodulator configuration, extracted |
 | demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | met | slow | the same run, extracted; schematic 0 errors, 0.160 us |
-| device_hv_* (own) | 3.3 V | 3.026 V (the clamped rail) | slow | device_voltages, before the divider change |
-| device_lv_* (own) | 1.65 V | 1.252 V (VLDO during start-up) | fast | device_voltages, before the divider change |
-| device_well_forward (own) | -0.3 V | -0.98 V, ac while VLDO is down | slow | device_voltages, not met |
+| device_hv_* (own) | 3.3 V | 3.027 V (the clamped rail) | slow | device_voltages, signoff sim, every corner |
+| device_lv_* (own) | 1.65 V | 1.252 V (VLDO during start-up) | fast | device_voltages, signoff sim, every corner |
+| device_well_forward (own) | -0.3 V | -0.986 V, ac while VLDO is down | slow | device_voltages, signoff sim, not met |
 | ldo_skew (own) | 5% | 20.9% | tt | skew, not met |
 | model_decode, model_pulse, model_agreement | | | | model not built |
 
@@ -115,7 +115,7 @@ carrier sets the number of points. CPU minutes also depend strongly on how loade
 | demod_frame, schematic | 6 | 6 to 7 wall | signoff sim, slow and tt |
 | demod_frame and demod_cw, extracted, KLU | 7 | about 23 wall | CI sign-off run, eight jobs on the machine |
 | device_voltages | 3 | 3 to 4 CPU | signoff sim, each corner |
-| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps on the earlier circuits; not measured since | previous sign-off run |
+| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps on the earlier circuits; over 16 each on these, not finished when this was written | previous sign-off run; signoff sim |
 | startup | 3 | 0.5 CPU | signoff sim |
 | comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.4 CPU | signoff sim |
 
