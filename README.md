@@ -36,6 +36,7 @@ met is listed in `signoff/pending`.
 | ldo_low, ldo_high | 5% | 2.31% at -6 dBm, 3.50% at +10 dBm | fast | rf_decode sim, schematic |
 | rail_high | 3.0 V | 2.898 V | slow | rf_decode sim, schematic |
 | wake_low, wake_high | 20 us | 9.16 us at -6 dBm, 9.74 us at +10 dBm | slow | rf_decode sim, schematic |
+| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 3 errors, 3.1 us: delimiter read, data-0 and data-1 missed | tt | wake_pulse, signoff sim, not met |
 | decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.155 us | tt | rf_decode sim, schematic |
 | reference_startup, both cases | 10 us | 3.96 us (3.0 V rail case 2.29 us at slow, was 36.9 us) | fast | startup, each corner |
 | quiescent_current, PD released by an edge | 6 uA | 2.29 uA, RST_N high, VLDO 1.0997 V | tt | quiescent, signoff sim |
@@ -115,7 +116,7 @@ carrier sets the number of points. CPU minutes also depend strongly on how loade
 | demod_frame, schematic | 6 | 6 to 7 wall | signoff sim, slow and tt |
 | demod_frame and demod_cw, extracted, KLU | 7 | about 23 wall | CI sign-off run, eight jobs on the machine |
 | device_voltages | 3 | 3 to 4 CPU | signoff sim, each corner |
-| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps on the earlier circuits; over 16 each on these, not finished when this was written | previous sign-off run; signoff sim |
+| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps on the earlier circuits; 26 and 17 CPU on these | previous sign-off run; signoff sim |
 | startup | 3 | 0.5 CPU | signoff sim |
 | comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.4 CPU | signoff sim |
 
