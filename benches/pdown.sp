@@ -15,7 +15,7 @@ Xdout_load dout vldo 0 logic_load
 
 * CONVERGENCE
 * The isolbox junction of the multiplier's first diode stops the operating point with PD high at 0 C.
-* 1 Tohm from every node to ground lets it converge; on a 2 V rail it adds at most a few pA a node.
+* 1 Tohm from every node to ground lets it converge; on the 1.8 V rail it adds at most a few pA a node.
 .option rshunt=1e12
 
 * Currents come from a transient, because a failed operating point falls back to one silently

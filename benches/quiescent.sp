@@ -24,6 +24,11 @@ Xdout_load dout vldo 0 logic_load
 Vclamp clamp_rail 0 {vdd}
 Xclamp_alone clamp_rail 0 clamp
 
+* CONVERGENCE
+* The isolbox junction of the multiplier's first diode stops the operating point with PD high at 0 C.
+* 1 Tohm from every node to ground lets it converge; on a 2 V rail it adds at most a few pA a node.
+.option rshunt=1e12
+
 .control
 save i(Vrail) i(Vload) i(Vclamp) v(vldo) v(rst_n)
 tran 10n 60u
@@ -40,11 +45,6 @@ let iclamp_na = -iclamp*1e9
 echo "iclamp_na = $&iclamp_na"
 echo "vldo_q_v = $&vldo_end"
 echo "rst_n_q_v = $&rst_end"
-
-* CONVERGENCE
-* The isolbox junction of the multiplier's first diode stops the operating point with PD high at 0 C.
-* 1 Tohm from every node to ground lets it converge; on a 2 V rail it adds at most a few pA a node.
-.option rshunt=1e12
 
 * RUNNING CHECK
 * The current counts only while the macro runs: VLDO within 5% of 1.1 V and RST_N high over the
