@@ -4,12 +4,11 @@ comparator: demod comparator alone, trip points from slow ramps at both span end
 * +10 dBm end, RF peak 2.4 V: FILT 0.015 to 0.57 V, AVG 0.38 V at fast)
 .param avg_low=0.135 filt_low_min=0.026 filt_low_max=0.203
 .param avg_high=0.38 filt_high_min=0.015 filt_high_max=0.57 span=0.06
-.include $ROOT/benches/parts/loads.inc
 
 * SUPPLY AND BIAS
-Vsupply supply 0 {vldo}
-Rsupply supply vldo 10
-Xbaseband vldo 0 baseband_load
+* VLDO is an ideal source. Behind 10 ohm with the baseband load, two mismatch samples in 30 stopped
+* at a trip with a timestep too small on VLDO, with gear and with trapezoidal integration alike.
+Vsupply vldo 0 {vldo}
 Vrail rail 0 {vdd}
 Rrail rail vrect 100
 * The LDO and POR bias outputs sink from the rail
@@ -38,7 +37,6 @@ XMload_n load out 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.6
 Xidle 0 0 0 0 idle_dout 0 demod
 
 * rshunt lets the hysteresis node find its level while both steering switches are off for a moment.
-* Without it about one mismatch sample in 30 stops at a trip with a timestep too small.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control

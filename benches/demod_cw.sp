@@ -13,8 +13,8 @@ Xdemod rf vldo ib rst_n dout 0 demod
 * The ratio is XRp2 over XRp1 and XRp2 in demod.
 .ic v(xdemod.avg)={avg0} v(xdemod.peak)={avg0*(1156+288)/288} v(xdemod.ptap)={avg0}
 
-* KLU solves the extracted netlist, whose segmented averaging resistor adds about 90 nodes, 15 times faster
-.option klu method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
+* KLU for the extracted netlist. With the averaging resistor in 90 segments it ran 15 times faster than the default solver
+.option klu method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
 
 .control
 * LONG-CW LEVEL

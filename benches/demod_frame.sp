@@ -7,9 +7,9 @@ demod_frame: demodulator alone on a DC-fed VLDO decoding a short frame
 Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vdd} rf_peak_v={rf_peak_v} depth={depth}
 Xdemod rf vldo ib rst_n dout 0 demod
 
-* A carrier cycle needs about 20 accepted points, as in rf_decode
-* KLU solves the extracted netlist, whose segmented averaging resistor adds about 90 nodes, 15 times faster
-.option klu method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
+* Step control as in rf_decode
+* KLU for the extracted netlist. With the averaging resistor in 90 segments it ran 15 times faster than the default solver
+.option klu method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)

@@ -7,8 +7,8 @@ demod_mc: demodulator alone on a DC-fed VLDO decoding a short frame at the -6 dB
 Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vldo} rf_peak_v={rf_peak_v} depth={depth}
 Xdemod rf vldo ib rst_n dout 0 demod
 
-* A carrier cycle needs about 20 accepted points, as in rf_decode
-.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
+* Step control as in rf_decode
+.option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)

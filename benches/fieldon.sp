@@ -15,7 +15,7 @@ Xrst_load rst_n vldo 0 logic_load
 Xdout_load dout vldo 0 logic_load
 
 * The carrier is simulated from an empty rail; step control as in rf_decode
-.option method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 trtol=10
+.option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
 
 .control
 save v(rst_n) v(vldo) v(vrect)

@@ -88,6 +88,29 @@ Demodulator
 - **Peak hold set the threshold at 63% of the swing.** Its diode ran at a lower current than the ENV
   diode. The peak-hold diode is now scaled to its load.
 - **Input pair in triode near 0.05 V.** The divider ratio went from 0.2 to 0.3 and the pair's W/L rose.
+- **Extracted demodulator three times slower than its schematic.** Every 0.6 um finger of the
+  comparator's current sources extracted as its own device, 35 in all. The sources now use a 1.8 um
+  finger (XMb 2, XMt 6, XMh 1, XMl 2). The tail rises from 514 to 600 nA, K stays at 1/6, and the
+  tail keeps 0.13 V of headroom at ss. The extracted netlist went from 64 to 40 MOS, and a frame from
+  574 to 374 CPU seconds at the same settings.
+- **Averaging node at 20 Mohm and 5 pF.** Halving XRavg and doubling XCavg kept the 100 us and would
+  have halved the averaging resistor's 90 segments. It also makes the precharge through ptap twice as
+  slow. The rf_decode frame at fast and -6 dBm lost data-0, with every other pulse about 0.28 us
+  short. XRavg is back at 40 Mohm with 2.5 pF, and with the new comparator sources kept all seven
+  rf_decode points decode again.
+
+- **Wake case lost after the precharge tap moved to 0.2 of the peak (open).** In the wake_pulse bench
+  (tt, -6 dBm, DC-fed rail) PD falls at 0.5 us and the lead notch starts at 3 us. By then the carrier
+  at RF is still weak, because the multiplier's stage capacitors are still charging, so ENV and the
+  held peak reach only 0.64 V against 0.93 V once settled. RST_N rises at 6.8 us, 3.8 us into the
+  notch, with AVG precharged to 0.10 V. FILT then sits at 0.087 V in a notch and 0.265 V under carrier,
+  so AVG is only 15 mV above the notch level, inside the hysteresis window. AVG needs about 100 us to
+  recover, and DOUT reads a 10.7 us delimiter and misses data-0 and data-1. Two taps were tried in
+  scratch runs of the same case. A tap at 0.25 of the peak decodes the command with 0 errors and
+  0.315 us of width error, a tap at 0.3 with 0 errors and 0.226 us. Neither is kept. In a normal wake,
+  with RST_N rising under a settled carrier, a 0.3 tap puts AVG at FILT's carrier level, and 0.25
+  leaves 35 to 45 mV of margin at -6 dBm. A threshold that keeps following a fraction of the held
+  peak after reset, rather than a tap read once, is the likely fix and is not drawn yet.
 
 Benches
 -------
@@ -115,6 +138,15 @@ Benches
   at 45 ps was started for the same comparison and stopped unfinished, because the machine was shared
   with other runs. For the whole macro we rely on the review's 3 us slice at tt and -6 dBm, where 90 ps
   moved FILT by 0.5% against 45 ps.
+
+- **Comparator samples stopped at a trip.** Two of the 30 mismatch samples stopped with a timestep too
+  small on VLDO, with gear and with trapezoidal integration alike, and which two moved with every change
+  of the comparator. VLDO sat behind 10 ohm with the 100 pF baseband load. With VLDO on an ideal source
+  all 30 run. The four samples that had stopped gave offsets and hysteresis within 0.003 mV of runs
+  of the same samples that had finished with other integration settings.
+- **reltol.** In a 3 us slice of rf_decode at tt and -6 dBm, reltol 3e-3 took 11% fewer Newton
+  iterations than 1e-3 and moved FILT and ENV by 0.3%. Every frame bench now uses it. reltol up to
+  1e-2 and vntol 1e-4 saved under 2% more.
 
 - **Device-voltage bench start.** Empty multiplier stages put 4 V across XD4, and a rail started at the
   clamp's level overshot while the shunt's gate charged. The bench sets the stage nodes and starts the

@@ -113,8 +113,11 @@ Second review
      - If RST_N rises inside a notch, a precharge that copies the averaging tap sets AVG near zero,
        and with a 100 us time constant the next delimiter is lost.
      - AVG is precharged from a passive peak hold of the envelope (10 pF, 40 us), tapped like FILT,
-       which lasts through a 12.5 us delimiter.
-     - wake_pulse_decode and wake_pulse_width (own rows, typical)
+       which lasts through a 12.5 us delimiter. Since the tap moved to 0.2 of the peak (V5) the case
+       fails again. The peak is held from a carrier that is still weak 2.5 us after PD release, AVG
+       starts close to FILT's notch level, and every pulse of the command is missed. Not mended yet.
+     - wake_pulse_decode and wake_pulse_width (own rows, typical, failing and listed in
+       signoff/pending)
    * - C3
      - high
      - VREF rests on Vsg(hv) - Vsg(lv). The kit's ss and ff move both together, but lv and hv come
@@ -163,11 +166,15 @@ the whole macro at the span's ends were made. The findings below went into the n
      - high
      - CI took 375 CPU minutes, and the extracted demodulator, its own configuration and the model add
        to it. Eight whole-macro mismatch frames cost 110 CPU minutes.
-     - Frame benches at a 90 ps step limit, checked against a 45 ps run of one demodulator frame.
-       Mismatch frames run the demodulator alone on a DC-fed VLDO. The demodulator's configuration starts
-       in CI once the macro's leaves half the cores idle. Not met: each rf_decode run takes 49 to 67 CPU minutes and the
-       whole CI about 650; listed as run_time in the pending list.
-     - CPU minutes of every bench in the README, from a signoff sim of rf_decode's seven points and the CI run of the demodulator configuration
+     - Frame benches at a 90 ps step limit, checked against a 45 ps run of one demodulator frame,
+       and reltol 3e-3, checked against 1e-3 on a 3 us slice of the macro. Mismatch frames run the
+       demodulator alone on a DC-fed VLDO. The comparator's current sources use 1.8 um fingers, which
+       took 24 devices out of the extracted demodulator and about a third off its frame. The macro's
+       configuration runs with two jobs more than there are cores, and the demodulator's joins once a
+       quarter of the cores are free. Not met: the whole CI is estimated at about 310 CPU minutes,
+       and each rf_decode run takes 26 to 29.5; listed as run_time in the pending list.
+     - CPU minutes of every bench in the README, from the rf_decode sim and one signoff sim of each
+       other bench
    * - V5
      - high
      - AVG under long CW settles at 0.2 of ENV, above its precharged level. At slow, +10 dBm and

@@ -17,6 +17,8 @@ XRc div2 vss vss rhigh w=0.5u l=33.8u                                   ; 100 ko
 XRf div1 filt vss rhigh w=0.5u l=34u                                    ; 100 kohm, carrier filter with the pair's gate
 
 * AVERAGING NODE
+* 40 Mohm and 2.5 pF keep the precharge through ptap fast. A 20 Mohm, 5 pF version lost data-0 in the
+* fast -6 dBm frame.
 XRavg div2 avg vss rhigh w=0.5u l=13500u                                ; 40 Mohm, 100 us with Cavg
 XCavg avg vss cap_cmim w=40.8u l=40.8u                                  ; 2.5 pF, area balanced against XRavg
 
@@ -44,11 +46,12 @@ XMon2 mid rst_n vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2
 .subckt demod_comparator inp inn out vldo ib vss
 
 * BIAS
-* Every PMOS current source below is built from the 0.6u x 2u finger of XMb to keep its ratio at every corner.
-XMb ib ib vldo vldo sg13_lv_pmos w=4.2u l=2u ng=7 ad=1.43p as=1.43p pd=9.88u ps=9.88u        ; 200 nA from the reference, 7 fingers
-XMt tail ib vldo vldo sg13_lv_pmos w=10.8u l=2u ng=18 ad=3.67p as=3.67p pd=22.5u ps=22.5u   ; 514 nA tail, 0.15 V headroom at ss
-XMh hyst ib vldo vldo sg13_lv_pmos w=1.8u l=2u ng=3 ad=0.61p as=0.61p pd=4.84u ps=4.84u       ; K = 3/18 of the tail sets the window
-XMl o2 ib vldo vldo sg13_lv_pmos w=4.2u l=2u ng=7 ad=1.43p as=1.43p pd=9.88u ps=9.88u        ; 200 nA pull-up for o2
+* Every PMOS current source below is built from the 1.8u x 2u finger of XMb to keep its ratio at every corner.
+* The finger is wide because the extracted netlist holds one device for each finger.
+XMb ib ib vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u         ; 200 nA from the reference, 2 fingers
+XMt tail ib vldo vldo sg13_lv_pmos w=10.8u l=2u ng=6 ad=3.67p as=3.67p pd=22.28u ps=22.28u   ; 600 nA tail, 0.13 V headroom at ss
+XMh hyst ib vldo vldo sg13_lv_pmos w=1.8u l=2u ng=1 ad=0.61p as=0.61p pd=4.28u ps=4.28u       ; K = 1/6 of the tail sets the window
+XMl o2 ib vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u         ; 200 nA pull-up for o2
 
 * INPUT PAIR
 XM1 x1 inp tail tail sg13_lv_pmos w=6u l=3u ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; 18 um2 for 0.7 mV pair sigma

@@ -138,18 +138,18 @@ proc alternate {even odd nf} {
 }
 
 # K MIRROR AND PMOS SWITCHES
-# XMt is split around XMb and XMh so the three share one centroid; every finger is 0.6/2.
+# XMt is split around XMb and XMh so the three share one centroid; every finger is 1.8/2.
 # XMl sits at the end nearest the output stage. Dummies (D...) have every terminal on one
 # net. XMsa and XMsb share their source diffusion.
 set cursor 0.0
 set group [row [list \
-    [list DK1 sg13_lv_pmos 0.6 2 1 {vldo vldo} {vldo}] \
-    [list XMt_a sg13_lv_pmos 0.6 2 9 [alternate tail vldo 9] [repeat ib 9]] \
-    [list XMb sg13_lv_pmos 0.6 2 7 [alternate ib vldo 7] [repeat ib 7]] \
-    [list XMh sg13_lv_pmos 0.6 2 3 [alternate hyst vldo 3] [repeat ib 3]] \
-    [list XMt_b sg13_lv_pmos 0.6 2 9 [alternate tail vldo 9] [repeat ib 9]] \
-    [list XMl sg13_lv_pmos 0.6 2 7 [alternate o2 vldo 7] [repeat ib 7]] \
-    [list DK2 sg13_lv_pmos 0.6 2 1 {vldo vldo} {vldo}] \
+    [list DK1 sg13_lv_pmos 1.8 2 1 {vldo vldo} {vldo}] \
+    [list XMt_a sg13_lv_pmos 1.8 2 3 [alternate tail vldo 3] [repeat ib 3]] \
+    [list XMb sg13_lv_pmos 1.8 2 2 [alternate ib vldo 2] [repeat ib 2]] \
+    [list XMh sg13_lv_pmos 1.8 2 1 [alternate hyst vldo 1] [repeat ib 1]] \
+    [list XMt_b sg13_lv_pmos 1.8 2 3 [alternate tail vldo 3] [repeat ib 3]] \
+    [list XMl sg13_lv_pmos 1.8 2 2 [alternate o2 vldo 2] [repeat ib 2]] \
+    [list DK2 sg13_lv_pmos 1.8 2 1 {vldo vldo} {vldo}] \
     [list XMsab sg13_lv_pmos 0.5 0.5 2 {x1 hyst o1} {notch o2}] \
     [list XMip sg13_lv_pmos 1 0.2 1 {notch vldo} {o2}] \
     [list XMop sg13_lv_pmos 1 0.2 2 {dout vldo dout} {notch rst_n}] \
@@ -195,17 +195,17 @@ taps vss psd psc [expr {$left - 0.3}] [expr {$right + 0.3}]
 # Each net that is on two buses changes bus in metal4 where its pins overlap.
 foreach {net x buses} {
     vldo 30.3 {lower upper global}
-    ib 35.0 {lower upper}
-    o2 104.0 {lower upper}
-    notch 108.0 {lower upper}
-    o1 115.5 {lower upper}
-    rst_b 123.5 {lower upper}
-    ptap 125.0 {upper global}
-    avg 127.0 {lower upper global}
-    filt 143.0 {lower global}
-    tail 150.0 {lower upper}
-    vss 160.0 {lower upper global}
-    x1 181.5 {lower upper}
+    ib 15.6 {lower upper}
+    o2 46.9 {lower upper}
+    notch 50.9 {lower upper}
+    o1 58.4 {lower upper}
+    rst_b 66.4 {lower upper}
+    ptap 67.9 {upper global}
+    avg 69.9 {lower upper global}
+    filt 85.9 {lower global}
+    tail 92.9 {lower upper}
+    vss 102.9 {lower upper global}
+    x1 124.4 {lower upper}
 } {
     column $net $x {*}$buses
 }
@@ -231,9 +231,10 @@ proc link {x0 y0 from to end l} {
     rect metal1 [expr {$xa - 0.23}] [expr {$y - 0.15}] [expr {$xb + 0.23}] [expr {$y + 0.15}]
 }
 
-proc meander {x0 y0 first count l} {
+proc meander {x0 y0 first count l {start top}} {
+    set ends [expr {$start eq "top" ? {top bottom} : {bottom top}}]
     for {set k 0} {$k < $count - 1} {incr k} {
-        link $x0 $y0 [expr {$first + $k}] [expr {$first + $k + 1}] [expr {$k % 2 ? "bottom" : "top"}] $l
+        link $x0 $y0 [expr {$first + $k}] [expr {$first + $k + 1}] [lindex $ends [expr {$k % 2}]] $l
     }
 }
 

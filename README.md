@@ -22,44 +22,46 @@ by a steered share of its tail current.
 
 Whole-macro figures come from one `signoff sim signoff/haawakefront.toml rf_decode` of this commit's
 schematics, all seven points of the locked rows at their corners (the "rf_decode sim" below). The
-demodulator configuration's rows come from its `signoff run` in the CI of this commit's parent state,
-on the extracted demodulator. Other figures come from a `signoff sim` run of one bench, named beside
-it. No whole `signoff run` of the macro's configuration has finished on these circuits. Everything not
-met is listed in `signoff/pending`.
+demodulator configuration's rows come from a `signoff sim signoff/demod.toml demod_frame demod_cw` of
+this commit's layout, on the extracted demodulator (the "demodulator sim"). Other figures come from a
+`signoff sim` of one bench, named beside it. A whole `signoff run` of both configurations is made by
+`.ci/run`. Everything not met is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
 | function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | rf_decode sim, schematic |
 | decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | rf_decode sim, schematic |
-| pulse_low: -6 dBm | 0.3 us | 0.255 us (tt 0.210, slow 0.168) | fast | rf_decode sim, schematic |
-| pulse_high: +10 dBm | 0.3 us | 0.145 us (tt 0.115, slow 0.082) | fast | rf_decode sim, schematic |
-| ldo_low, ldo_high | 5% | 2.31% at -6 dBm, 3.50% at +10 dBm | fast | rf_decode sim, schematic |
+| pulse_low: -6 dBm | 0.3 us | 0.255 us (tt 0.213, slow 0.165) | fast | rf_decode sim, schematic |
+| pulse_high: +10 dBm | 0.3 us | 0.145 us (tt 0.115, slow 0.080) | fast | rf_decode sim, schematic |
+| ldo_low, ldo_high | 5% | 2.31% at -6 dBm, 3.46% at +10 dBm | fast | rf_decode sim, schematic |
 | rail_high | 3.0 V | 2.898 V | slow | rf_decode sim, schematic |
-| wake_low, wake_high | 20 us | 9.16 us at -6 dBm, 9.74 us at +10 dBm | slow | rf_decode sim, schematic |
-| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 3 errors, 3.1 us: delimiter read, data-0 and data-1 missed | tt | wake_pulse, signoff sim, not met |
-| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.155 us | tt | rf_decode sim, schematic |
-| reference_startup, both cases | 10 us | 3.96 us (3.0 V rail case 2.29 us at slow, was 36.9 us) | fast | startup, each corner |
-| quiescent_current, PD released by an edge | 6 uA | 2.29 uA, RST_N high, VLDO 1.0997 V | tt | quiescent, signoff sim |
-| powerdown_current | 300 nA | 88.1 nA | fast, 70 C | pdown, signoff sim, every corner at 0 and 70 C |
-| ldo_stability | 45 deg | 54.7 deg | slow | ldo_loop |
-| ldo_mismatch, 30 samples | 5% | 0.696% | tt | ldo_dc |
-| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.036 us | tt | demod_mc, demodulator alone, signoff sim |
-| demod_frame (demodulator configuration) | 0.3 us | met at every corner and both RF levels | all | CI sign-off run of the demodulator configuration, extracted |
-| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | met | slow | the same run, extracted; schematic 0 errors, 0.160 us |
-| device_hv_* (own) | 3.3 V | 3.027 V (the clamped rail) | slow | device_voltages, signoff sim, every corner |
-| device_lv_* (own) | 1.65 V | 1.252 V (VLDO during start-up) | fast | device_voltages, signoff sim, every corner |
-| device_well_forward (own) | -0.3 V | -0.986 V, ac while VLDO is down | slow | device_voltages, signoff sim, not met |
-| ldo_skew (own) | 5% | 20.9% | tt | skew, not met |
+| wake_low, wake_high | 20 us | 9.17 us at -6 dBm, 9.69 us at +10 dBm | slow | rf_decode sim, schematic |
+| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 3 errors, 12.5 us: delimiter, data-0 and data-1 missed | tt | wake_pulse, signoff sim, schematic, not met |
+| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.150 us | tt | rf_decode sim, schematic |
+| reference_startup, both cases | 10 us | 3.96 us (3.0 V rail case 2.29 us at slow, was 36.9 us) | fast | startup, signoff sim, each corner, schematic |
+| quiescent_current, PD released by an edge | 6 uA | 2.39 uA, RST_N high, VLDO 1.0997 V | tt | quiescent, signoff sim, schematic |
+| powerdown_current | 300 nA | 88.1 nA | fast, 70 C | pdown, signoff sim, every corner at 0 and 70 C, schematic |
+| ldo_stability | 45 deg | 54.7 deg | slow | ldo_loop, signoff sim, schematic |
+| ldo_mismatch, 30 samples | 5% | 0.696% | tt | ldo_dc, signoff sim, schematic |
+| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.035 us | tt | demod_mc, demodulator alone, signoff sim, schematic |
+| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -6.5 to +6.2 mV, hysteresis 28.4 to 35.0 mV (3 sigma) | tt | comparator, signoff sim, schematic |
+| demod_frame (demodulator configuration) | 0.3 us | 0.120 us, 0 bit errors at every corner and both RF levels | fast, 2.4 V | demodulator sim, extracted |
+| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.176 us | slow | demodulator sim, extracted |
+| device_hv_* (own) | 3.3 V | 3.027 V (the clamped rail) | slow | device_voltages, signoff sim, every corner, schematic |
+| device_lv_* (own) | 1.65 V | 1.251 V (VLDO during start-up) | fast | device_voltages, signoff sim, every corner, schematic |
+| device_well_forward (own) | -0.3 V | -0.986 V, ac while VLDO is down | slow | device_voltages, signoff sim, schematic, not met |
+| ldo_skew (own) | 5% | 20.9% | tt | skew, signoff sim, schematic, not met |
 | model_decode, model_pulse, model_agreement | | | | model not built |
 
-The demodulator is drawn (layout/demod.tcl). In the CI's `signoff run signoff/demod.toml` of this
-layout it passed the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction, its
-rows on the extracted netlist and the planted layout fault (the comparator's inputs crossed at the pair,
-caught by LVS); the verdict was SIGNOFF PASS, and its area is 59,306 um2. Its extracted netlist holds 64
-MOS (the mirror fingers and the pair's halves count one by one), 114 rhigh segments (90 of them the
-averaging resistor) and 917 wiring capacitors, against 25 MOS and 8 resistors in the schematic, and a
-frame on it takes about 23 minutes against 7. The macro's rows therefore still simulate the
-demodulator's schematic, which has lost its estimated wire loads, and this stands in `signoff/pending`.
+The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex`
+and `--only faults` of this layout pass the kit's KLayout DRC with no error, LVS in netgen,
+capacitance-only extraction and the planted layout fault (the comparator's inputs crossed at the pair,
+caught by LVS). Its area is 59,306 um2. Its extracted netlist holds 40 MOS (every finger and the pair's
+halves count one by one), 114 rhigh segments (90 of them the averaging resistor) and 919 wiring
+capacitors, against 25 MOS and 8 resistors in the schematic. The comparator's current sources use a
+1.8 um finger instead of 0.6 um, which took 24 devices out of the extracted netlist. The macro's rows
+still simulate the demodulator's schematic. With the extracted netlist a 3 us slice of the macro ran
+1.65 times as long, so this stands in `signoff/pending`.
 
 ![demodulator layout](doc/demod_layout.png)
 
@@ -99,35 +101,34 @@ tuned at typical and -6 dBm for the most multiplier current, again after the dem
 
 ## Simulation cost
 
-Every frame bench integrates with the trapezoidal rule, reltol 1e-3, trtol 10 and a 90 ps step limit,
+Every frame bench integrates with the trapezoidal rule, reltol 3e-3, trtol 10 and a 90 ps step limit,
 about 12 points a carrier cycle. A demodulator frame at tt was run with 45, 90 and 110 ps limits outside
 CI. Against 45 ps, 90 ps moved FILT by at most 0.15% and no DOUT edge by more than 1 ns, with half the
 time points. A whole-macro frame at 45 ps was not finished, so the macro rests on the review's 3 us slice
-(0.5% on FILT).
+(0.5% on FILT). In a 3 us slice of rf_decode at tt and -6 dBm, reltol 3e-3 took 11% fewer Newton
+iterations than 1e-3 and moved FILT and ENV by 0.3%. Looser settings (reltol up to 1e-2, vntol 1e-4)
+saved under 2% more, so about 3.3 iterations a time point is the floor.
 
-The demodulator alone costs about 1 ms a time point against about 1.4 ms for the macro, because the
-carrier sets the number of points. CPU minutes also depend strongly on how loaded the machine is: one
-1 us demodulator run took 18 CPU seconds with five jobs on the eight cores and 87 with fourteen.
+Loading the devices takes nearly 90% of the time. A PSP MOS costs about 4.5 us a Newton iteration and an
+rhigh segment about 0.8 us, so the whole macro's 95 MOS set the cost of a frame, and the carrier sets the
+number of time points. The figures below are CPU minutes from ngspice's own count, on this machine.
 
 | Bench | Runs | Minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 49 to 60 CPU, 67 at slow +10 dBm | rf_decode sim, seven runs on seven of eight cores |
-| demod_mc, demodulator alone | 8 samples | about 7 CPU | signoff sim, tt |
-| demod_frame, schematic | 6 | 6 to 7 wall | signoff sim, slow and tt |
-| demod_frame and demod_cw, extracted, KLU | 7 | about 23 wall | CI sign-off run, eight jobs on the machine |
-| device_voltages | 3 | 3 to 4 CPU | signoff sim, each corner |
-| wake_pulse, fieldon | 1 each | 16 and 11 CPU at 65 ps on the earlier circuits; 26 and 17 CPU on these | previous sign-off run; signoff sim |
-| startup | 3 | 0.5 CPU | signoff sim |
-| comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.4 CPU | signoff sim |
+| rf_decode | 7 | 26 to 29.5 CPU, +10 dBm the longest | rf_decode sim, seven jobs beside three others on eight cores |
+| wake_pulse | 1 | 15 CPU | signoff sim, tt |
+| fieldon | 1 | 11 CPU | signoff sim, tt |
+| demod_mc, demodulator alone | 8 samples | 3 to 4 CPU | signoff sim, tt |
+| demod_frame and demod_cw, extracted, KLU | 7 | 7.3 to 7.6 CPU | demodulator sim, seven jobs |
+| device_voltages | 3 | about 2.5 wall | signoff sim, each corner |
+| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 1 wall | signoff sim |
 
-The rf_decode runs cost about twice what the earlier sign-off run recorded. A 1 us slice at the start of
-the frame took 45 CPU seconds with two runs on the machine and 49 with eight on these circuits, and 47
-with eight on those of the earlier landing, so neither the circuit changes nor the load explain the gap;
-the earlier figures are not trusted. On these figures the whole CI needs about 650 CPU minutes, over the
-250 that the project aims at, and every rf_decode run is over the 30 minutes allowed for one run. This
-stands in `signoff/pending` as run_time. The last clean-clone CI, with both configurations at once, did not
-finish in 120 minutes; `.ci/run` now starts the macro's configuration on every core and the demodulator's once half the cores
-are free, and
+On these figures the whole CI needs about 310 CPU minutes, over the 250 that the project aims at, and the
+rf_decode runs are just under the 30 minutes allowed for one run. Machines differ, though: the machine
+of the last CI ran an extracted demodulator frame of the earlier layout in about 23 minutes, where this
+one takes 9.6. This stands in `signoff/pending` as run_time. `.ci/run` starts the macro's configuration
+with two jobs more than there are cores, so that its late whole-macro runs do not wait behind the
+mismatch samples, and the demodulator's once no more than three quarters of the cores run ngspice.
 `scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every run.
 
 ## Running it
@@ -139,7 +140,7 @@ Everything not met yet is listed in `signoff/pending`.
 On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`:
 
 ```
-make rf_decode      # the main bench, rf_decode at typical (three input levels, about 50 to 60 CPU minutes each)
+make rf_decode      # the main bench, rf_decode at typical (three input levels, about 26 to 30 CPU minutes each)
 make test           # the tests of the measurement code (pytest)
 make layout         # the demodulator's GDS, from layout/demod.tcl
 ```
