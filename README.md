@@ -69,8 +69,8 @@ The crossings of process, temperature and rail are in doc/crossings.rst (`make c
 
 ![rf_decode at tt, -6 dBm, 80% depth](doc/rf_decode_tt_m6dbm.png)
 
-The plot is the rf_decode run at tt, -6 dBm and 80% depth from the same sign-off run (schematic). The rail
-starts at 1.8 V, PD falls at 2 us, RST_N rises 6.7 us later and the delimiter starts at 21.5 us.
+The plot is the rf_decode run at tt, -6 dBm and 80% depth from the rf_decode sim (schematic). The rail
+starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimiter starts at 21.5 us.
 
 ## Ports
 
