@@ -64,6 +64,30 @@ Reference, LDO and POR
   inner nodes and 5 fF on the bench inverter's output let every configured corner and crossing run. One
   scratch case (ff MOS, wcs passives, 3.0 V rail) still stops, and its cause was not found.
 
+Reference under lv/hv and n/p skew
+----------------------------------
+
+VREF rests on Vsg(hv PMOS) - Vsg(lv PMOS). The kit's ss and ff move both thresholds together, but
+with the lv libraries slow and the hv libraries fast VLDO is off by 20.9% (skew bench, tt). Any core
+built on MOS thresholds alone moves with one of the two skews, so the attempts below take VREF from
+the kit's vertical PNP (pnpMPA). Each was run in scratch decks, outside the macro, on the ldo_dc,
+skew and start-up benches with the attempt in place of the reference. The reference in ip/ stays the
+MOS core, so every binding LDO row still runs on it.
+
+- **Attempt 1, sub-1 V bandgap without an amplifier (fails start-up and rail steps).** The present
+  self-biased loop forces the emitters of q1 (one 3 um x 3 um pnpMPA) and q2 (eight) equal, with
+  r0 = 1.24 Mohm to q2 and r1 = 12.4 Mohm from each emitter to VSS, so each branch carries
+  Vbe/r1 + VT ln8/r0. A PMOS copy at twice that current into r3 = 2.5 Mohm gives VREF = 0.470 V, with
+  an NMOS follower in series to limit VREF while the kick overdrives the mirror. Bias outputs come
+  from a PMOS copy into an NMOS diode. Figures: VLDO off by 0.12% at tt, 1.58% at slow and 2.16% at
+  fast; under the four skews 0.11 to 0.28%; VREF moves 0.2 mV from 0 to 70 C. It fails elsewhere.
+  Below a 1.35 V rail the core has a stable state with both PNPs nearly off, and the start-up bench
+  reads 25.5 us at tt, 26.9 at slow and 13.5 at fast against 10, with VLDO overshooting to 1.25 to
+  1.42 V. A 0.5 V rail step in 100 ns moves VREF by 13% and VLDO from 0.960 to 1.218 V (the MOS core:
+  1.079 to 1.115 V), because the weak-inversion copy into 2.5 Mohm follows pg as it lags the rail.
+  The core draws 392 nA at tt and 590 nA at fast, against 190 nA. Mismatch, the LDO loop and the
+  device voltages were not run. 9.6 mm of rhigh would also have to be drawn.
+
 Demodulator
 -----------
 
