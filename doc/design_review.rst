@@ -171,10 +171,10 @@ the whole macro at the span's ends were made. The findings below went into the n
        demodulator alone on a DC-fed VLDO. The comparator's current sources use 1.8 um fingers, which
        took 24 devices out of the extracted demodulator and about a third off its frame. The macro's
        configuration runs with two jobs more than there are cores, and the demodulator's joins once a
-       quarter of the cores are free. Not met: the whole CI is estimated at about 310 CPU minutes,
-       and each rf_decode run takes 26 to 29.5; listed as run_time in the pending list.
-     - CPU minutes of every bench in the README, from the rf_decode sim and one signoff sim of each
-       other bench
+       quarter of the cores are free. Not met: a clean-clone CI run took 37 minutes and 280 CPU
+       minutes, and the +10 dBm rf_decode runs 31 to 32 CPU minutes each; listed as run_time in the
+       pending list.
+     - CPU minutes of every bench in the README, from that CI run
    * - V5
      - high
      - AVG under long CW settles at 0.2 of ENV, above its precharged level. At slow, +10 dBm and

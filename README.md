@@ -25,7 +25,9 @@ schematics, all seven points of the locked rows at their corners (the "rf_decode
 demodulator configuration's rows come from a `signoff sim signoff/demod.toml demod_frame demod_cw` of
 this commit's layout, on the extracted demodulator (the "demodulator sim"). Other figures come from a
 `signoff sim` of one bench, named beside it. A whole `signoff run` of both configurations is made by
-`.ci/run`. Everything not met is listed in `signoff/pending`.
+`.ci/run`. In a clean-clone CI run of this work the demodulator's configuration ended SIGNOFF PASS and
+the macro's SIGNOFF OPEN, with exactly the rows of `signoff/pending` open, and its figures agreed with
+those below. Everything not met is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -111,25 +113,28 @@ saved under 2% more, so about 3.3 iterations a time point is the floor.
 
 Loading the devices takes nearly 90% of the time. A PSP MOS costs about 4.5 us a Newton iteration and an
 rhigh segment about 0.8 us, so the whole macro's 95 MOS set the cost of a frame, and the carrier sets the
-number of time points. The figures below are CPU minutes from ngspice's own count, on this machine.
+number of time points. The figures below are CPU minutes from ngspice's own count in a clean-clone
+`.ci/run` on this machine (the "CI run"), where the macro's configuration ran ten jobs on the eight
+cores and the demodulator's seven.
 
-| Bench | Runs | Minutes a run | Where measured |
+| Bench | Runs | CPU minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 26 to 29.5 CPU, +10 dBm the longest | rf_decode sim, seven jobs beside three others on eight cores |
-| wake_pulse | 1 | 15 CPU | signoff sim, tt |
-| fieldon | 1 | 11 CPU | signoff sim, tt |
-| demod_mc, demodulator alone | 8 samples | 3 to 4 CPU | signoff sim, tt |
-| demod_frame and demod_cw, extracted, KLU | 7 | 7.3 to 7.6 CPU | demodulator sim, seven jobs |
+| rf_decode | 7 | 24.8 at -9 dBm, 26.8 to 27.2 at -6 dBm, 31.3 to 32.0 at +10 dBm | CI run |
+| wake_pulse | 1 | 15.9 | CI run |
+| fieldon | 1 | 11.4 | CI run |
+| demod_mc, demodulator alone | 8 samples | 3.4 to 3.8 | CI run |
+| demod_frame and demod_cw, extracted, KLU | 7 | 8.3 to 9.1 | CI run |
 | device_voltages | 3 | about 2.5 wall | signoff sim, each corner |
-| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 1 wall | signoff sim |
+| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.5 wall | CI run |
 
-On these figures the whole CI needs about 310 CPU minutes, over the 250 that the project aims at, and the
-rf_decode runs are just under the 30 minutes allowed for one run. Machines differ, though: the machine
-of the last CI ran an extracted demodulator frame of the earlier layout in about 23 minutes, where this
-one takes 9.6. This stands in `signoff/pending` as run_time. `.ci/run` starts the macro's configuration
-with two jobs more than there are cores, so that its late whole-macro runs do not wait behind the
-mismatch samples, and the demodulator's once no more than three quarters of the cores run ngspice.
-`scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every run.
+The CI run took 36.9 minutes of wall time and 280 CPU minutes (279.4 in the two sign-off runs), over
+the 250 that the project aims at, and the three +10 dBm rf_decode runs are over the 30 minutes allowed
+for one run. Machines differ, too: the machine of an earlier CI ran an extracted demodulator frame of
+the earlier layout in about 23 minutes, where this one takes 9.6. This stands in `signoff/pending` as
+run_time. `.ci/run` starts the macro's configuration with two jobs more than there are cores, so that
+its late whole-macro runs do not wait behind the mismatch samples, and the demodulator's once no more
+than three quarters of the cores run ngspice. `scripts/cpu_minutes.py` prints the CPU minutes of each
+configuration and the wall minutes of every run.
 
 ## Running it
 
@@ -140,7 +145,7 @@ Everything not met yet is listed in `signoff/pending`.
 On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`:
 
 ```
-make rf_decode      # the main bench, rf_decode at typical (three input levels, about 26 to 30 CPU minutes each)
+make rf_decode      # the main bench, rf_decode at typical (three input levels, about 25 to 32 CPU minutes each)
 make test           # the tests of the measurement code (pytest)
 make layout         # the demodulator's GDS, from layout/demod.tcl
 ```
