@@ -87,6 +87,20 @@ MOS core, so every binding LDO row still runs on it.
   1.079 to 1.115 V), because the weak-inversion copy into 2.5 Mohm follows pg as it lags the rail.
   The core draws 392 nA at tt and 590 nA at fast, against 190 nA. Mismatch, the LDO loop and the
   device voltages were not run. 9.6 mm of rhigh would also have to be drawn.
+- **Attempt 2, the same bandgap with a continuous start-up (fails rail steps).** The capacitive kick,
+  which also fired on rail steps, is replaced by a detector: a 50 Mohm branch from the rail biases a
+  pull-up on node st, a copy of the core current pulls st low once the core runs, and while st is high
+  a small NMOS drains pg. r1b is 5% shorter than r1a, because with equal r1 the core found a second
+  operating point at ss with both PNPs off, which the current sense cannot tell from a running core.
+  The mirror and pair moved to L = 2 um and cpg to 0.15 pF so that start-up does not overdrive the
+  core. Figures: the start-up bench reads 4.16 us at tt, 5.57 us at slow and 2.62 us at fast, with
+  VLDO at most 1.142 V (the slow deck held its main rail at 2.0 V instead of 1.5 V; a release on a
+  fixed 1.5 V rail at slow settled in 1.68 us). VLDO is off by 0.19% at tt, 2.52% at slow and 3.16%
+  at fast, and by at most 0.35% under the four skews. It still fails the 0.5 V, 100 ns rail step,
+  with VLDO between 0.998 and 1.228 V at tt. pg lags the rail by several mV through the charge on its
+  capacitance to ground, and in weak inversion each mV of Vsg moves VREF by about 2.7%. The core draws
+  443 nA at tt and 708 nA at fast. A mirror cascode does not fit at ss on a 1.5 V rail. A pre-regulated
+  core supply or a cascode on mn2 with its own bias is the next step. Mismatch was not run.
 
 Demodulator
 -----------

@@ -122,7 +122,8 @@ Second review
      - high
      - VREF rests on Vsg(hv) - Vsg(lv). The kit's ss and ff move both together, but lv and hv come
        from separate process steps and can move apart. With lv slow and hv fast VREF moves 21%.
-     - None yet. A core that holds under this skew has not been found. The case is kept as a row.
+     - None in the design yet. Two bandgap cores were tried in scratch decks (see V9). The case is
+       kept as a row.
      - ldo_skew (own row, typical, failing and listed in signoff/pending)
 
 Review of the first landing
@@ -208,5 +209,7 @@ the whole macro at the span's ends were made. The findings below went into the n
      - medium
      - With lv fast against hv slow VREF rises about 21%, and VLDO reaches about 1.33 V, over the
        thin-oxide rating of every device on VLDO.
-     - None yet. No attempt at another reference core was made in this work.
+     - None in the design yet. Two bandgap cores on the kit's pnpMPA were tried in scratch decks. Both
+       held VLDO within 0.35% under every skew. The first started too slowly and the second fails a
+       fast rail step. Both are described in the design failures notes.
      - ldo_skew (own row, typical)
