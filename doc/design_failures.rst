@@ -208,7 +208,9 @@ Benches
   the 30-minute limit for one run, and the whole CI cannot fit in 120 minutes until their cost is cut.
   `.ci/run` now starts the macro's configuration on every core, and the demodulator's once no more than
   half the cores run ngspice, so that the extracted frames fill the cores that the macro's last runs
-  leave idle.
+  leave idle. Profiling then showed that device loading takes about 90% of a frame, so the cost follows
+  the device count. With the comparator's sources on wider fingers, reltol 3e-3 and the job counts in
+  the README, a clean-clone CI run on this machine finished in 37 minutes and 280 CPU minutes.
 
 - **The isolbox junction stopped the power-down operating point.** With PD high at 0 C, ngspice found
   no operating point at tt and slow ("timestep too small" on the isolbox's inner diode of the
