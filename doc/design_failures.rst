@@ -101,6 +101,22 @@ MOS core, so every binding LDO row still runs on it.
   capacitance to ground, and in weak inversion each mV of Vsg moves VREF by about 2.7%. The core draws
   443 nA at tt and 708 nA at fast. A mirror cascode does not fit at ss on a 1.5 V rail. A pre-regulated
   core supply or a cascode on mn2 with its own bias is the next step. Mismatch was not run.
+- **Attempt 3, the same core on a local supply (best so far, not adopted).** With the mirror on an
+  ideal supply VREF held through the rail step, so the fault was the mirror's own supply. A cascode
+  leaves no room at ss on a 1.5 V rail (mp1 has about 117 mV), so the mirror, the VREF copy and the
+  bias copy now sit on vcore. mps feeds vcore with about 600 nA, twelve times a 50 nA copy of the
+  core's bias, its gate held to the rail by 0.3 pF so the feed holds through a step. A stack of three
+  hv PMOS diodes takes the surplus and 5.4 pF holds vcore, which sits at 1.72 V at tt and 1.45 V at
+  fast, while at slow mps is in dropout 31 mV under the rail. The start-up also opens mps. VREF is
+  still r3 times the copy, so the supply adds no threshold. Figures: VLDO off by 0.13% at tt, 2.83% at
+  slow and 0.23% at fast, and by 0.23 to 0.47% under the four skews. The start-up bench reads 7.23 us
+  at tt, 8.99 us at slow and 5.32 us at fast, on the corners' own rails. On the 0.5 V, 100 ns step VLDO
+  stays within 1.091 to 1.110 V at tt and 1.088 to 1.106 V at fast, but at slow, with no headroom to
+  regulate, it swings from 1.030 to 1.116 V. The reference draws 351 nA at slow, 704 nA at tt and
+  1.11 uA at fast. The start-up runs stopped with a timestep too small in q1 until the wiring
+  estimates on the emitters were raised from 5 to 10 fF, so they are fragile. Mismatch, the LDO loop,
+  power-down current and the whole macro were not run with it, and it is not in the design. It is the
+  core to take forward once those runs and the slow rail step hold.
 
 Demodulator
 -----------

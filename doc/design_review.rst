@@ -122,7 +122,7 @@ Second review
      - high
      - VREF rests on Vsg(hv) - Vsg(lv). The kit's ss and ff move both together, but lv and hv come
        from separate process steps and can move apart. With lv slow and hv fast VREF moves 21%.
-     - None in the design yet. Two bandgap cores were tried in scratch decks (see V9). The case is
+     - None in the design yet. Three bandgap cores were tried in scratch decks (see V9). The case is
        kept as a row.
      - ldo_skew (own row, typical, failing and listed in signoff/pending)
 
@@ -209,7 +209,8 @@ the whole macro at the span's ends were made. The findings below went into the n
      - medium
      - With lv fast against hv slow VREF rises about 21%, and VLDO reaches about 1.33 V, over the
        thin-oxide rating of every device on VLDO.
-     - None in the design yet. Two bandgap cores on the kit's pnpMPA were tried in scratch decks. Both
-       held VLDO within 0.35% under every skew. The first started too slowly and the second fails a
-       fast rail step. Both are described in the design failures notes.
+     - None in the design yet. Three bandgap cores on the kit's pnpMPA were tried in scratch decks. All
+       held VLDO within 0.5% under every skew. The first started too slowly, the second fails a fast
+       rail step, and the third holds that step except at slow and has not yet been run over mismatch
+       or in the macro. They are described in the design failures notes.
      - ldo_skew (own row, typical)

@@ -52,7 +52,7 @@ those below. Everything not met is listed in `signoff/pending`.
 | device_hv_* (own) | 3.3 V | 3.027 V (the clamped rail) | slow | device_voltages, signoff sim, every corner, schematic |
 | device_lv_* (own) | 1.65 V | 1.251 V (VLDO during start-up) | fast | device_voltages, signoff sim, every corner, schematic |
 | device_well_forward (own) | -0.3 V | -0.986 V, ac while VLDO is down | slow | device_voltages, signoff sim, schematic, not met |
-| ldo_skew (own) | 5% | 20.9%; two bandgap attempts in scratch decks held 0.35% but failed start-up or a rail step (design failures notes) | tt | skew, signoff sim, schematic, not met |
+| ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held 0.5% but none is finished (design failures notes) | tt | skew, signoff sim, schematic, not met |
 | model_decode, model_pulse, model_agreement | | | | model not built |
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex`
