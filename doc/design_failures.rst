@@ -198,6 +198,7 @@ Benches
   of the comparator. VLDO sat behind 10 ohm with the 100 pF baseband load. With VLDO on an ideal source
   all 30 run. The four samples that had stopped gave offsets and hysteresis within 0.003 mV of runs
   of the same samples that had finished with other integration settings.
+  The comparator's supply coupling to the real LDO is left to the frame benches, where it runs on VLDO.
 - **reltol.** In a 3 us slice of rf_decode at tt and -6 dBm, reltol 3e-3 took 11% fewer Newton
   iterations than 1e-3 and moved FILT and ENV by 0.3%. Every frame bench now uses it. reltol up to
   1e-2 and vntol 1e-4 saved under 2% more.

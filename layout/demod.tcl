@@ -231,10 +231,9 @@ proc link {x0 y0 from to end l} {
     rect metal1 [expr {$xa - 0.23}] [expr {$y - 0.15}] [expr {$xb + 0.23}] [expr {$y + 0.15}]
 }
 
-proc meander {x0 y0 first count l {start top}} {
-    set ends [expr {$start eq "top" ? {top bottom} : {bottom top}}]
+proc meander {x0 y0 first count l} {
     for {set k 0} {$k < $count - 1} {incr k} {
-        link $x0 $y0 [expr {$first + $k}] [expr {$first + $k + 1}] [lindex $ends [expr {$k % 2}]] $l
+        link $x0 $y0 [expr {$first + $k}] [expr {$first + $k + 1}] [expr {$k % 2 ? "bottom" : "top"}] $l
     }
 }
 

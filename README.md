@@ -52,7 +52,7 @@ those below. Everything not met is listed in `signoff/pending`.
 | device_hv_* (own) | 3.3 V | 3.027 V (the clamped rail) | slow | device_voltages, signoff sim, every corner, schematic |
 | device_lv_* (own) | 1.65 V | 1.251 V (VLDO during start-up) | fast | device_voltages, signoff sim, every corner, schematic |
 | device_well_forward (own) | -0.3 V | -0.986 V, ac while VLDO is down | slow | device_voltages, signoff sim, schematic, not met |
-| ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held 0.5% but none is finished (design failures notes) | tt | skew, signoff sim, schematic, not met |
+| ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | skew, signoff sim, schematic, not met |
 | model_decode, model_pulse, model_agreement | | | | model not built |
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex`
@@ -111,8 +111,9 @@ time points. A whole-macro frame at 45 ps was not finished, so the macro rests o
 iterations than 1e-3 and moved FILT and ENV by 0.3%. Looser settings (reltol up to 1e-2, vntol 1e-4)
 saved under 2% more, so about 3.3 iterations a time point is the floor.
 
-Loading the devices takes nearly 90% of the time. A PSP MOS costs about 4.5 us a Newton iteration and an
-rhigh segment about 0.8 us, so the whole macro's 95 MOS set the cost of a frame, and the carrier sets the
+Loading the devices took nearly 90% of a 3 us rf_decode slice at tt. A PSP MOS costs about 4.5 us a Newton
+iteration and an rhigh segment about 0.8 us (fitted to slices of the demodulator's schematic and
+extracted netlist), so the whole macro's 95 MOS set the cost of a frame, and the carrier sets the
 number of time points. The figures below are CPU minutes from ngspice's own count in a clean-clone
 `.ci/run` on this machine (the "CI run"), where the macro's configuration ran ten jobs on the eight
 cores and the demodulator's seven.
@@ -124,13 +125,13 @@ cores and the demodulator's seven.
 | fieldon | 1 | 11.4 | CI run |
 | demod_mc, demodulator alone | 8 samples | 3.4 to 3.8 | CI run |
 | demod_frame and demod_cw, extracted, KLU | 7 | 8.3 to 9.1 | CI run |
-| device_voltages | 3 | about 2.5 wall | signoff sim, each corner |
-| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.5 wall | CI run |
+| device_voltages | 3 | 2.3 to 2.4 wall | CI run, from its files' times |
+| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.5 wall | CI run; skew from its files' times |
 
 The CI run took 36.9 minutes of wall time and 280 CPU minutes (279.4 in the two sign-off runs), over
 the 250 that the project aims at, and the three +10 dBm rf_decode runs are over the 30 minutes allowed
 for one run. Machines differ, too: the machine of an earlier CI ran an extracted demodulator frame of
-the earlier layout in about 23 minutes, where this one takes 9.6. This stands in `signoff/pending` as
+the earlier layout in about 23 minutes, where this one took 9.6 in a run by hand. This stands in `signoff/pending` as
 run_time. `.ci/run` starts the macro's configuration with two jobs more than there are cores, so that
 its late whole-macro runs do not wait behind the mismatch samples, and the demodulator's once no more
 than three quarters of the cores run ngspice. `scripts/cpu_minutes.py` prints the CPU minutes of each
