@@ -3,7 +3,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all deps frames test layout rf_decode bench signoff pending crossings clean
+.PHONY: all deps frames test layout extracted reduction rf_decode bench signoff pending crossings clean
 
 all: frames test
 
@@ -21,10 +21,20 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/demod.tcl > build/layout/magic.log 2>&1
 	$(PYTHON) layout/gds_marks.py build/layout/demod_magic.gds build/layout/demod.gds
 
-rf_decode:
+# The macro's benches simulate the drawn demodulator from this reduced netlist
+extracted: layout
+	signoff extract signoff/demod.toml demod
+	mkdir -p build/reduced
+	$(PYTHON) -m haawakefront.reduce build/extracted/demod.spice build/reduced/demod.spice
+
+# Demodulator frame on Magic's extraction and on the reduced netlist, DOUT edges compared
+reduction: extracted
+	$(PYTHON) scripts/compare_reduction.py $(CORNER)
+
+rf_decode: extracted
 	signoff sim $(CONFIG) rf_decode --corner $(CORNER)
 
-bench:
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 crossings:

@@ -31,18 +31,13 @@ Xdut inp inn out vldo ib 0 demod_comparator
 XMload_p load out vldo vldo sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMload_n load out 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* IDLE DEMOD
-* Sign-off adds a cell's file only for cells that a deck instantiates, and demod_comparator lives in demod's file.
-* This copy has its supply and every input at 0, so it cannot switch and takes no part in the figures.
-Xidle 0 0 0 0 idle_dout 0 demod
-
 * rshunt lets the hysteresis node find its level while both steering switches are off for a moment.
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(out)
-tran 20n 600u 0 20n
+tran 20n 600u 0 50n
 
 * LEVELS
 * out must be low at FILT's carrier level and high at its notch level at both ends

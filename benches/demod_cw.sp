@@ -13,14 +13,15 @@ Xdemod rf vldo ib rst_n dout 0 demod
 * The ratio is XRp2 over XRp1 and XRp2 in demod.
 .ic v(xdemod.avg)={avg0} v(xdemod.peak)={avg0*(1156+288)/288} v(xdemod.ptap)={avg0}
 
+.include $ROOT/benches/parts/step.inc
 * KLU for the extracted netlist. With the averaging resistor in 90 segments it ran 15 times faster than the default solver
-.option klu method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
+.option klu
 
 .control
 * LONG-CW LEVEL
 * AVG settles at the mean of div2 after several of its 100 us time constants, so the level is taken from div2 under CW.
 save v(xdemod.div2)
-tran 5n 2u 0 90p
+tran 5n 2u 0 100p
 meas tran div2_cw avg v(xdemod.div2) from=1.2u to=2u
 echo "avg_start_v = $&div2_cw"
 alterparam avg0 = $&div2_cw
@@ -28,7 +29,7 @@ reset
 
 * FRAME
 save v(notch) v(dout) v(rst_n) v(vldo)
-tran 5n 37u 0 90p
+tran 5n 37u 0 100p
 linearize v(notch) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames

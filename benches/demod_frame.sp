@@ -7,13 +7,13 @@ demod_frame: demodulator alone on a DC-fed VLDO decoding a short frame
 Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vdd} rf_peak_v={rf_peak_v} depth={depth}
 Xdemod rf vldo ib rst_n dout 0 demod
 
-* Step control as in rf_decode
+.include $ROOT/benches/parts/step.inc
 * KLU for the extracted netlist. With the averaging resistor in 90 segments it ran 15 times faster than the default solver
-.option klu method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
+.option klu
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)
-tran 5n 37u 0 90p
+tran 5n 37u 0 100p
 linearize v(notch) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames

@@ -7,12 +7,13 @@ demod_mc: demodulator alone on a DC-fed VLDO decoding a short frame at the -6 dB
 Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vldo} rf_peak_v={rf_peak_v} depth={depth}
 Xdemod rf vldo ib rst_n dout 0 demod
 
-* Step control as in rf_decode
-.option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
+.include $ROOT/benches/parts/step.inc
+* KLU for the extracted netlist. Without it a frame of the reduced netlist ran over 20 CPU minutes, with it 4
+.option klu
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)
-tran 5n 37u 0 90p
+tran 5n 37u 0 100p
 linearize v(notch) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames

@@ -14,12 +14,12 @@ Xbaseband vldo 0 baseband_load
 Xrst_load rst_n vldo 0 logic_load
 Xdout_load dout vldo 0 logic_load
 
-* The carrier is simulated from an empty rail; step control as in rf_decode
-.option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
+* The carrier is simulated from an empty rail
+.include $ROOT/benches/parts/step.inc
 
 .control
 save v(rst_n) v(vldo) v(vrect)
-tran 5n 30u 0 90p uic
+tran 5n 30u 0 100p uic
 linearize v(rst_n) v(vldo) v(vrect)
 set wr_singlescale
 set wr_vecnames

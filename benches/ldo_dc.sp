@@ -17,8 +17,11 @@ xldo vrect vref ib_ldo pd vldo 0 ldo
 * LOADS
 rload vldo 0 220k
 cload vldo 0 100p
-rpor vldo ib_por 100k
-rdem vldo ib_dem 100k
+* The bias inputs of the POR and the demodulator, diode-connected PMOS on VLDO
+cib_por ib_por 0 10f
+cib_dem ib_dem 0 10f
+xpor ib_por ib_por vldo vldo sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xdem ib_dem ib_dem vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u
 
 .control
 set num_threads=1

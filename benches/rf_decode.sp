@@ -14,13 +14,11 @@ Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
 * The store's inner plate node is set too, because the kit's cap_cmim puts 55 mohm in front of it.
 .ic v(vrect)={rail0} v(xmacro.xcstore.1)={rail0}
 
-* The 90 ps step limit puts about 12 points on a carrier cycle. reltol 3e-3 saves a tenth of the Newton
-* iterations against 1e-3, and moved FILT and ENV by 0.3% in a 3 us slice at tt, -6 dBm.
-.option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
+.include $ROOT/benches/parts/step.inc
 
 .control
 save v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
-tran 5n 75u 0 90p uic
+tran 5n 75u 0 100p uic
 linearize v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
 set wr_singlescale
 set wr_vecnames

@@ -17,7 +17,9 @@ xpor vldo pd ib_por rst_n 0 por
 * LOADS
 rload vldo 0 220k
 cload vldo 0 100p
-rdem vldo ib_dem 100k
+* The demodulator's bias input, its diode-connected PMOS on VLDO
+cib_dem ib_dem 0 10f
+xdem ib_dem ib_dem vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u
 xload load_y rst_n vldo 0 sg13g2_inv_1
 crst rst_n 0 20f
 * The inverter's output gets the next gate's input. Left bare, it switched in picoseconds when
@@ -37,7 +39,8 @@ xldo_hi vrect_hi vref_hi ib_ldo_hi pd_hi vldo_hi 0 ldo
 xpor_hi vldo_hi pd_hi ib_por_hi rst_n_hi 0 por
 rload_hi vldo_hi 0 220k
 cload_hi vldo_hi 0 100p
-rdem_hi vldo_hi ib_dem_hi 100k
+cib_dem_hi ib_dem_hi 0 10f
+xdem_hi ib_dem_hi ib_dem_hi vldo_hi vldo_hi sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u
 xload_hi load_y_hi rst_n_hi vldo_hi 0 sg13g2_inv_1
 crst_hi rst_n_hi 0 20f
 cnext_hi load_y_hi 0 5f

@@ -12,11 +12,11 @@ Xfixture rf vldo pd rst_n dout notch pdwave vrect 0 macro_fixture pin_dbm={pin_d
 Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
 
 * PD falls at 0.5 us and a delimiter starts at 3 us, so the POR releases RST_N inside it
-.option method=trap reltol=3e-3 vntol=1e-5 abstol=1e-10 trtol=10
+.include $ROOT/benches/parts/step.inc
 
 .control
 save v(notch) v(pdwave) v(dout) v(rst_n) v(vldo)
-tran 5n 48u 0 90p
+tran 5n 48u 0 100p
 linearize v(notch) v(pdwave) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames

@@ -229,6 +229,32 @@ Benches
   the device count. With the comparator's sources on wider fingers, reltol 3e-3 and the job counts in
   the README, a clean-clone CI run on this machine finished in 37 minutes and 280 CPU minutes.
 
+- **The extracted demodulator made every macro frame 1.6 times as long.** Magic writes each resistor
+  segment and each MOS finger as its own device, 114 rhigh segments and 40 MOS with six shorted
+  dummies, and the 114 resistor bodies as floating nets. A 3 us slice of rf_decode at tt and -6 dBm
+  took 73 s against 47 s on the schematic, with two runs on the machine. The macro's configuration now simulates that extraction
+  reduced by ``haawakefront.reduce``. Shorted dummies are dropped, parallel fingers become one device
+  with their widths and junction areas added, and each resistor chain is cut into pieces that double
+  in size from each end (the averaging resistor's 90 segments into 11). Every wiring capacitor is
+  kept, and one on a merged inner node is shared between the piece's ends by its position. The same
+  slice took 58 to 61 s with four to eight runs on the machine, where the schematic took 47 to 51 s,
+  and FILT and ENV moved by 0.07% and 0.15% against Magic's netlist.
+
+  Two earlier cuts were dropped. Merging each chain whole put half of the averaging resistor's
+  0.5 pF of distributed capacitance straight onto div2, and DOUT edges of the demodulator frame at tt
+  moved by up to 10 ns against Magic's netlist. Keeping only the end segments moved FILT by 1.1% in the
+  slice. With the doubling pieces, the largest DOUT edge difference in the demodulator frame at tt is
+  1.6 ns at an RF peak of 1.1 V and 0.9 ns at 2.4 V (``make reduction``), against 1 ns for the step
+  limit.
+- **The demodulator alone ran over 20 CPU minutes a frame on the reduced netlist.** demod_mc ran with
+  ngspice's default solver. With KLU, as the demodulator's own frame benches already used, the same
+  frame took 4.1 CPU minutes. In the whole macro KLU made no difference in the 3 us slice.
+- **Start-up bench at slow stopped at 76 us once the bias loads were real.** startup and ldo_dc loaded
+  ib_dem, and ldo_dc also ib_por, with 100 kohm resistors. With the consumers' diode-connected PMOS
+  inputs in their place, the slow start-up run stopped with "timestep too small" on VRECT while the
+  rail ramped. The 10 fF wire loads that the top level puts on ib_dem and ib_por are now in both
+  benches too, and every corner runs (reference_startup 2.2 us at tt, 3.7 us at slow, 4.0 us at fast).
+
 - **The isolbox junction stopped the power-down operating point.** With PD high at 0 C, ngspice found
   no operating point at tt and slow ("timestep too small" on the isolbox's inner diode of the
   multiplier's first device), so pdown and quiescent printed no figure. Both decks now add 1 Tohm from
