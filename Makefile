@@ -37,10 +37,10 @@ rf_decode: extracted
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings:
+crossings: extracted
 	$(PYTHON) scripts/crossings.py
 
-signoff:
+signoff: extracted
 	signoff run $(CONFIG)
 
 pending:

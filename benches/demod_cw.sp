@@ -14,8 +14,6 @@ Xdemod rf vldo ib rst_n dout 0 demod
 .ic v(xdemod.avg)={avg0} v(xdemod.peak)={avg0*(1156+288)/288} v(xdemod.ptap)={avg0}
 
 .include $ROOT/benches/parts/step.inc
-* KLU for the extracted netlist. With the averaging resistor in 90 segments it ran 15 times faster than the default solver
-.option klu
 
 .control
 * LONG-CW LEVEL

@@ -8,8 +8,6 @@ Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vdd} rf_peak_v={r
 Xdemod rf vldo ib rst_n dout 0 demod
 
 .include $ROOT/benches/parts/step.inc
-* KLU for the extracted netlist. With the averaging resistor in 90 segments it ran 15 times faster than the default solver
-.option klu
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)

@@ -8,8 +8,6 @@ Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vldo} rf_peak_v={
 Xdemod rf vldo ib rst_n dout 0 demod
 
 .include $ROOT/benches/parts/step.inc
-* KLU for the extracted netlist. Without it a frame of the reduced netlist ran over 20 CPU minutes, with it 4
-.option klu
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)

@@ -187,11 +187,19 @@ Benches
   sign-off run, where the command keeps eight jobs at most.
 - **Step limit.** One demodulator frame at tt and the -6 dBm pin level was run with 45, 90 and 110 ps
   step limits (outside CI). Against 45 ps, the 90 ps run moved FILT by at most 0.15% and ENV by 4 mV,
-  and no DOUT edge by more than 1 ns. Every frame bench now runs at 90 ps, which halves the time points
-  of the 45 ps run and saves about a fifth against the 65 ps used before. A whole-macro rf_decode frame
-  at 45 ps was started for the same comparison and stopped unfinished, because the machine was shared
-  with other runs. For the whole macro we rely on the review's 3 us slice at tt and -6 dBm, where 90 ps
-  moved FILT by 0.5% against 45 ps.
+  and no DOUT edge by more than 1 ns. Every frame bench then ran at 90 ps, which halves the time points
+  of the 45 ps run and saves about a fifth against the 65 ps used before.
+- **Step limit of 100 ps.** With the reduced demodulator in the macro, the +10 dBm rf_decode runs
+  came near 30 CPU minutes each. The demodulator frame at tt and an RF peak of 1.1 V, on the reduced
+  netlist, was run at 45, 90, 100 and 110 ps. Against 45 ps no DOUT edge moved by more than 0.05, 0.07
+  and 0.11 ns, and the pulse width error stayed at 0.0233 to 0.0234 us. A 3 us slice of rf_decode at
+  tt and -6 dBm, from the start of the frame, is less forgiving. Against 45 ps, FILT and ENV read 3.7%
+  and 3.8% low at 90 ps, 5.3% and 5.6% at 100 ps and 7.6% and 8.0% at 110 ps, and VLDO at 3 us 1.2%,
+  1.8% and 2.6% low. The review's figure of 0.5% at 90 ps was not reproduced on the present circuits.
+  A coarser step samples the carrier's peaks less well, so the envelope and the rail charge come out
+  low. This is pessimistic for decoding and wake-up, and ENV, FILT and AVG share it, so the decision
+  barely moves. It is optimistic for rail_high by the same few percent, where the clamp leaves 0.2 V
+  of margin. Every frame bench now runs at 100 ps, which saves a tenth of the time points.
 
 - **Comparator samples stopped at a trip.** Two of the 30 mismatch samples stopped with a timestep too
   small on VLDO, with gear and with trapezoidal integration alike, and which two moved with every change

@@ -58,12 +58,17 @@ those below. Everything not met is listed in `signoff/pending`.
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex`
 and `--only faults` of this layout pass the kit's KLayout DRC with no error, LVS in netgen,
 capacitance-only extraction and the planted layout fault (the comparator's inputs crossed at the pair,
-caught by LVS). Its area is 59,306 um2. Its extracted netlist holds 40 MOS (every finger and the pair's
-halves count one by one), 114 rhigh segments (90 of them the averaging resistor) and 919 wiring
-capacitors, against 25 MOS and 8 resistors in the schematic. The comparator's current sources use a
-1.8 um finger instead of 0.6 um, which took 24 devices out of the extracted netlist. The macro's rows
-still simulate the demodulator's schematic. With the extracted netlist a 3 us slice of the macro ran
-1.65 times as long, so this stands in `signoff/pending`.
+caught by LVS). Its area is 59,306 um2. The demodulator's configuration simulates Magic's extraction as
+it is: 40 MOS (every finger and the pair's halves count one by one, six of them shorted dummies),
+114 rhigh segments (90 of them the averaging resistor) and 919 wiring capacitors.
+
+Every bench of the macro that holds the demodulator simulates the same extraction, reduced by
+`haawakefront.reduce` (`make extracted`). The reduction drops the shorted dummies, merges parallel
+fingers into one device, and cuts each resistor chain into pieces that double in size from each end,
+so the averaging resistor's 90 segments become 11. Every wiring capacitor is kept, and one on a merged
+node is shared between its piece's ends by position. That leaves 23 MOS and 28 rhigh. `make reduction`
+runs the demodulator frame at a corner on both netlists and compares DOUT edge by edge. The comparator
+bench alone keeps the comparator's schematic.
 
 ![demodulator layout](doc/demod_layout.png)
 
@@ -95,7 +100,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | reference | ip/reference.spice | 22 | weak-inversion beta multiplier, VREF = Vsg(hv) - Vsg(lv), capacitive start-up kick held until ng and t are up |
 | ldo | ip/ldo.spice | 17 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider |
 | por | ip/por.spice | 22 | VLDO detector with hysteresis, current-into-capacitor delay, Schmitt trigger, PD pull-downs |
-| demod | ip/demod.spice | 23 | capacitive attenuator and doubler clamped to VLDO, divider and filter, 100 us averaging node, peak-hold precharge, steered-hysteresis OTA; drawn in layout/demod.tcl |
+| demod | ip/demod.spice | 23 | capacitive attenuator and doubler clamped to VLDO, divider and filter, 100 us averaging node, peak-hold precharge, steered-hysteresis OTA; drawn in layout/demod.tcl, simulated in the macro from its reduced extraction |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
 
 The bench's pi match has a series 76.4 nH inductor with a Q of 30 and a 0.255 pF load-side capacitor,
@@ -146,9 +151,9 @@ Everything not met yet is listed in `signoff/pending`.
 On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`:
 
 ```
-make rf_decode      # the main bench, rf_decode at typical (three input levels, about 25 to 32 CPU minutes each)
-make test           # the tests of the measurement code (pytest)
-make layout         # the demodulator's GDS, from layout/demod.tcl
+make rf_decode      # the main bench, rf_decode at typical (three input levels, about 22 to 27 CPU minutes each)
+make test           # the tests of the measurement and reduction code (pytest)
+make extracted      # the demodulator's GDS from layout/demod.tcl, its extraction and the reduced netlist
 ```
 
 `bash .ci/run` installs what it uses, runs the tests, runs `signoff run` on each configuration in
@@ -161,7 +166,7 @@ make layout         # the demodulator's GDS, from layout/demod.tcl
 |---|---|
 | ip/ | the six blocks and the top level |
 | benches/ | ngspice decks, one a bench, and bench parts (source, match, loads) |
-| haawakefront/ | frame definition and the measurement that decodes DOUT |
+| haawakefront/ | frame definition, the measurement that decodes DOUT, the reduction of the extracted demodulator |
 | scripts/ | frame generator, skew bench, plot |
 | tests/ | pytest tests, generated stimulus in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, the locked limits' copy, pending list |
