@@ -11,6 +11,8 @@ comparator: demod comparator alone, trip points from slow ramps at both span end
 Vsupply vldo 0 {vldo}
 Vrail rail 0 {vdd}
 Rrail rail vrect 100
+* The rail's store as in the macro. Without it two of 30 samples stopped with a timestep too small on VRECT.
+Xstore vrect 0 cap_cmim w=632u l=632u
 * The LDO and POR bias outputs sink from the rail
 Xreference vrect 0 vref vrect vrect ib 0 reference
 
@@ -37,7 +39,7 @@ XMload_n load out 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.6
 .control
 set num_threads=1
 save v(inp) v(inn) v(out)
-tran 20n 600u 0 50n
+tran 20n 600u 0 20n
 
 * LEVELS
 * out must be low at FILT's carrier level and high at its notch level at both ends

@@ -153,6 +153,16 @@ Demodulator
   short. XRavg is back at 40 Mohm with 2.5 pF, and with the new comparator sources kept all seven
   rf_decode points decode again.
 
+- **pulse_low missed at fast on the layout (open).** With the reduced extraction in the macro, the
+  rf_decode frame at fast and -6 dBm decodes but its first data-0 after the delimiter comes out 0.44 us
+  short (pulse_low 0.442 us in the CI run, limit 0.3). The other pulses are 0.23 to 0.32 us short. The
+  same frame on the schematic demodulator gives 0.255 us at both the 90 and the 100 ps step, while the
+  reduced extraction gives 0.550 us at 90 ps. So on the layout that edge crosses the threshold with
+  little overdrive, and the step moves it. On Magic's netlist as it is, at 100 ps, the same frame
+  gives 0.472 us, so the layout causes it and the reduction moves it by 0.03 us.
+  Which wiring capacitance does it has not been traced. The scratch wake fix in the next note gave
+  0.135 us in this frame on the schematic, and is the first thing to try on the layout.
+
 - **Wake case lost after the precharge tap moved to 0.2 of the peak (open).** In the wake_pulse bench
   (tt, -6 dBm, DC-fed rail) PD falls at 0.5 us and the lead notch starts at 3 us. By then the carrier
   at RF is still weak, because the multiplier's stage capacitors are still charging, so ENV and the
@@ -164,7 +174,19 @@ Demodulator
   0.315 us of width error, a tap at 0.3 with 0 errors and 0.226 us. Neither is kept. In a normal wake,
   with RST_N rising under a settled carrier, a 0.3 tap puts AVG at FILT's carrier level, and 0.25
   leaves 35 to 45 mV of margin at -6 dBm. A threshold that keeps following a fraction of the held
-  peak after reset, rather than a tap read once, is the likely fix and is not drawn yet.
+  peak after reset, rather than a tap read once, is the likely fix.
+
+  A first cut of it was simulated and drawn in scratch, not yet in the design. A 1 Mohm rhigh
+  (XRtrack, 338 um) joins ptap to AVG at all times, and the precharge switch XMsw with its inverter
+  XMrp and XMrn goes, so AVG follows 0.2 of the held peak with about 4 us and 3 MOS fewer. On the
+  schematic, wake_pulse at tt decodes with 0 errors and 0.215 us, AVG rising to 39 mV above FILT's
+  notch level at the delimiter. demod_frame decodes at every corner and both RF levels (worst 0.110
+  us), demod_cw at the three corners (worst 0.167 us), and rf_decode at tt -6 and +10 dBm and at slow
+  and fast -6 dBm (fast 0.135 us). Under long CW AVG settles at 0.215 to 0.221 of ENV. Drawn, as two
+  169 um segments beside XRp2, it passes DRC, LVS and the planted layout fault, grows the cell from
+  59,306 to 64,721 um2, and on the extraction gives 0.140 and 0.160 us in the demodulator frame at tt
+  and 0.210 us in demod_cw at slow. The remaining rf_decode corners, the mismatch frames, wake_pulse
+  on the layout and the device voltages have not been run on it.
 
 Benches
 -------
@@ -262,6 +284,21 @@ Benches
   inputs in their place, the slow start-up run stopped with "timestep too small" on VRECT while the
   rail ramped. The 10 fF wire loads that the top level puts on ib_dem and ib_por are now in both
   benches too, and every corner runs (reference_startup 2.2 us at tt, 3.7 us at slow, 4.0 us at fast).
+
+- **CI over its CPU budget (second attempt, open).** A clean-clone CI run with the reduced demodulator
+  in the macro, the 100 ps step, KLU and no more ngspice runs than cores took 267.9 CPU minutes, against
+  280 in the first attempt (finger widths, reltol and job counts) with the schematic demodulator. Every
+  run is now under 30 CPU minutes. The per-run figures of the first attempt were ngspice's elapsed
+  times, which grow with the load: its CI had up to 17 ngspice runs on the eight cores. The per-run
+  figures now come from ps. In a 3 us slice, eleven runs on the eight cores took 7% more CPU time each
+  than seven. The seven rf_decode frames still take 160 CPU minutes.
+  The next cuts are in the circuits: the reference, LDO and POR hold 61 of the macro's 95 MOS, and the
+  demodulator's averaging resistor is 90 of its 114 extracted segments.
+- **Comparator samples stopped on the reference.** Once the bench held the comparator alone, without
+  the idle demodulator that had carried its subcircuit in, one of the 30 mismatch samples stopped with a
+  timestep too small on the reference's power-down inverter at a 50 ns step, and two on VRECT at 20 ns.
+  VRECT sat behind 100 ohm with no store. With the macro's 0.6 nF store on VRECT and the 20 ns step,
+  all 30 run (offset 3 sigma -5.2 to +5.2 mV, hysteresis 28.1 to 33.7 mV).
 
 - **The isolbox junction stopped the power-down operating point.** With PD high at 0 C, ngspice found
   no operating point at tt and slow ("timestep too small" on the isolbox's inner diode of the

@@ -167,15 +167,13 @@ the whole macro at the span's ends were made. The findings below went into the n
      - high
      - CI took 375 CPU minutes, and the extracted demodulator, its own configuration and the model add
        to it. Eight whole-macro mismatch frames cost 110 CPU minutes.
-     - Frame benches at a 90 ps step limit, checked against a 45 ps run of one demodulator frame,
-       and reltol 3e-3, checked against 1e-3 on a 3 us slice of the macro. Mismatch frames run the
-       demodulator alone on a DC-fed VLDO. The comparator's current sources use 1.8 um fingers, which
-       took 24 devices out of the extracted demodulator and about a third off its frame. The macro's
-       configuration runs with two jobs more than there are cores, and the demodulator's joins once a
-       quarter of the cores are free. Not met: a clean-clone CI run took 37 minutes and 280 CPU
-       minutes, and the +10 dBm rf_decode runs 31 to 32 CPU minutes each; listed as run_time in the
-       pending list.
-     - CPU minutes of every bench in the README, from that CI run
+     - Frame benches at a 100 ps step limit, checked against 45 ps on a demodulator frame and a 3 us
+       slice of the macro, reltol 3e-3 and KLU. Mismatch frames run the demodulator alone on a DC-fed
+       VLDO. The comparator's current sources use 1.8 um fingers. The macro's benches simulate the
+       demodulator's extraction reduced by haawakefront.reduce, checked against Magic's netlist by
+       ``make reduction``. CI runs no more ngspice jobs than there are cores. Not met: a clean-clone CI run took 267.9 CPU minutes against 250, with every run under 30;
+       listed as run_time in the pending list.
+     - CPU minutes of every bench in the README, from the CI run
    * - V5
      - high
      - AVG under long CW settles at 0.2 of ENV, above its precharged level. At slow, +10 dBm and

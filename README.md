@@ -20,40 +20,46 @@ by a steered share of its tail current.
 
 ## Results
 
-Whole-macro figures come from one `signoff sim signoff/haawakefront.toml rf_decode` of this commit's
-schematics, all seven points of the locked rows at their corners (the "rf_decode sim" below). The
-demodulator configuration's rows come from a `signoff sim signoff/demod.toml demod_frame demod_cw` of
-this commit's layout, on the extracted demodulator (the "demodulator sim"). Other figures come from a
-`signoff sim` of one bench, named beside it. A whole `signoff run` of both configurations is made by
-`.ci/run`. In a clean-clone CI run of this work the demodulator's configuration ended SIGNOFF PASS and
-the macro's SIGNOFF OPEN, with exactly the rows of `signoff/pending` open, and its figures agreed with
-those below. Everything not met is listed in `signoff/pending`.
+The figures come from a clean-clone `.ci/run` of commit 8a3076c on this machine (the "CI run"). The
+macro's rows simulate every block's schematic with the demodulator's layout, from Magic's extraction
+reduced as described below ("reduced"). The demodulator configuration's rows simulate Magic's
+extraction as it is ("extracted"). In that run the demodulator's configuration ended SIGNOFF PASS. The
+macro's ended SIGNOFF FAIL, because pulse_low missed its limit at fast and was not yet in
+`signoff/pending`. It has been listed there since, and every other row that failed was already listed.
+No CI run was made after that change. Everything not met is listed in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | rf_decode sim, schematic |
-| decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | rf_decode sim, schematic |
-| pulse_low: -6 dBm | 0.3 us | 0.255 us (tt 0.213, slow 0.165) | fast | rf_decode sim, schematic |
-| pulse_high: +10 dBm | 0.3 us | 0.145 us (tt 0.115, slow 0.080) | fast | rf_decode sim, schematic |
-| ldo_low, ldo_high | 5% | 2.31% at -6 dBm, 3.46% at +10 dBm | fast | rf_decode sim, schematic |
-| rail_high | 3.0 V | 2.898 V | slow | rf_decode sim, schematic |
-| wake_low, wake_high | 20 us | 9.17 us at -6 dBm, 9.69 us at +10 dBm | slow | rf_decode sim, schematic |
-| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 3 errors, 12.5 us: delimiter, data-0 and data-1 missed | tt | wake_pulse, signoff sim, schematic, not met |
-| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.150 us | tt | rf_decode sim, schematic |
-| reference_startup, both cases | 10 us | 3.96 us (3.0 V rail case 2.29 us at slow, was 36.9 us) | fast | startup, signoff sim, each corner, schematic |
-| quiescent_current, PD released by an edge | 6 uA | 2.39 uA, RST_N high, VLDO 1.0997 V | tt | quiescent, signoff sim, schematic |
-| powerdown_current | 300 nA | 88.1 nA | fast, 70 C | pdown, signoff sim, every corner at 0 and 70 C, schematic |
-| ldo_stability | 45 deg | 54.7 deg | slow | ldo_loop, signoff sim, schematic |
-| ldo_mismatch, 30 samples | 5% | 0.696% | tt | ldo_dc, signoff sim, schematic |
-| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.035 us | tt | demod_mc, demodulator alone, signoff sim, schematic |
-| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -6.5 to +6.2 mV, hysteresis 28.4 to 35.0 mV (3 sigma) | tt | comparator, signoff sim, schematic |
-| demod_frame (demodulator configuration) | 0.3 us | 0.120 us, 0 bit errors at every corner and both RF levels | fast, 2.4 V | demodulator sim, extracted |
-| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.176 us | slow | demodulator sim, extracted |
-| device_hv_* (own) | 3.3 V | 3.027 V (the clamped rail) | slow | device_voltages, signoff sim, every corner, schematic |
-| device_lv_* (own) | 1.65 V | 1.251 V (VLDO during start-up) | fast | device_voltages, signoff sim, every corner, schematic |
-| device_well_forward (own) | -0.3 V | -0.986 V, ac while VLDO is down | slow | device_voltages, signoff sim, schematic, not met |
-| ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | skew, signoff sim, schematic, not met |
+| function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | CI run, reduced |
+| decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | CI run, reduced |
+| pulse_low: -6 dBm | 0.3 us | 0.442 us (tt 0.165, slow 0.095), data-0 0.44 us short | fast | CI run, reduced, not met |
+| pulse_high: +10 dBm | 0.3 us | 0.125 us (tt 0.079, slow 0.020) | fast | CI run, reduced |
+| ldo_low, ldo_high | 5% | 2.33% at -6 dBm, 3.31% at +10 dBm | fast | CI run, reduced |
+| rail_high | 3.0 V | 2.894 V | slow | CI run, reduced |
+| wake_low, wake_high | 20 us | 9.18 us at -6 dBm, 9.74 us at +10 dBm | slow | CI run, reduced |
+| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 3 errors, 12.5 us: delimiter, data-0 and data-1 missed | tt | CI run, reduced, not met |
+| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.120 us | tt | CI run, reduced |
+| por_fieldon (stretch) | 25 us | 20.5 us | tt | CI run, reduced |
+| reference_startup, both cases | 10 us | 3.98 us (tt 2.20, slow 3.67) | fast | CI run, schematic |
+| quiescent_current, PD released by an edge | 6 uA | 2.39 uA, RST_N high, VLDO within 5% | tt | CI run, schematic |
+| powerdown_current | 300 nA | 88.1 nA | fast, 70 C | CI run, schematic, every corner at 0 and 70 C |
+| ldo_stability | 45 deg | 54.7 deg | slow | CI run, schematic |
+| ldo_mismatch, 30 samples | 5% | 0.696% | tt | CI run, schematic |
+| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.044 us | tt | CI run, demodulator alone, reduced |
+| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.2 to +5.2 mV, hysteresis 28.1 to 33.7 mV (3 sigma) | tt | comparator, signoff sim after the CI run, schematic |
+| demod_frame (demodulator configuration) | 0.3 us | 0.120 us, 0 bit errors at every corner and both RF levels | fast, 2.4 V | CI run, extracted |
+| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.176 us | slow | CI run, extracted |
+| device_hv_* (own) | 3.3 V | 3.026 V (the clamped rail) | slow | CI run, reduced |
+| device_lv_* (own) | 1.65 V | 1.251 V (VLDO during start-up) | fast | CI run, reduced |
+| device_well_forward (own) | -0.3 V | -0.937 V, ac while VLDO is down | slow | CI run, reduced, not met |
+| ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | CI run, schematic, not met |
 | model_decode, model_pulse, model_agreement | | | | model not built |
+
+pulse_low held on the schematic demodulator (0.255 us at fast in the previous sign-off run, at a 90 ps
+step, and again at 100 ps in a run after the CI run) and fails on its layout. On the reduced extraction the
+first data-0 after the delimiter comes out 0.44 us short at 100 ps and 0.55 us short at 90 ps, and on
+Magic's extraction as it is 0.47 us short, so that pulse's edge crosses the threshold with little
+overdrive on the layout. Its fix is open (design failures notes).
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex`
 and `--only faults` of this layout pass the kit's KLayout DRC with no error, LVS in netgen,
@@ -108,38 +114,37 @@ tuned at typical and -6 dBm for the most multiplier current, again after the dem
 
 ## Simulation cost
 
-Every frame bench integrates with the trapezoidal rule, reltol 3e-3, trtol 10 and a 90 ps step limit,
-about 12 points a carrier cycle. A demodulator frame at tt was run with 45, 90 and 110 ps limits outside
-CI. Against 45 ps, 90 ps moved FILT by at most 0.15% and no DOUT edge by more than 1 ns, with half the
-time points. A whole-macro frame at 45 ps was not finished, so the macro rests on the review's 3 us slice
-(0.5% on FILT). In a 3 us slice of rf_decode at tt and -6 dBm, reltol 3e-3 took 11% fewer Newton
-iterations than 1e-3 and moved FILT and ENV by 0.3%. Looser settings (reltol up to 1e-2, vntol 1e-4)
-saved under 2% more, so about 3.3 iterations a time point is the floor.
+Every frame bench integrates with the trapezoidal rule, reltol 3e-3, trtol 10, KLU and a 100 ps step
+limit, about 10 points a carrier cycle (benches/parts/step.inc). Against a 45 ps run, 100 ps moved no
+DOUT edge of a demodulator frame at tt by more than 0.07 ns. In a 3 us slice of rf_decode at tt and
+-6 dBm, from the start of the frame, FILT and ENV read 5 to 6% low against 45 ps, and 4% low at 90 ps,
+because a coarser step samples the carrier's peaks less well (design failures notes). reltol 3e-3 took
+11% fewer Newton iterations than 1e-3. Looser settings saved under 2% more, so about 3.3 iterations a
+time point is the floor. Without KLU, ngspice's default solver ran the decks that hold the extracted
+demodulator several times slower.
 
-Loading the devices took nearly 90% of a 3 us rf_decode slice at tt. A PSP MOS costs about 4.5 us a Newton
-iteration and an rhigh segment about 0.8 us (fitted to slices of the demodulator's schematic and
-extracted netlist), so the whole macro's 95 MOS set the cost of a frame, and the carrier sets the
-number of time points. The figures below are CPU minutes from ngspice's own count in a clean-clone
-`.ci/run` on this machine (the "CI run"), where the macro's configuration ran ten jobs on the eight
-cores and the demodulator's seven.
+Loading the devices takes nearly 90% of a frame, so its cost follows the device count, and the
+carrier sets the number of time points. The figures below are CPU minutes of each ngspice process,
+read with ps every 15 s while the CI run went on (outside `.ci/run`, which records each configuration's
+total). One more ngspice run, a scratch frame, shared the machine for most of the CI run.
 
 | Bench | Runs | CPU minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 24.8 at -9 dBm, 26.8 to 27.2 at -6 dBm, 31.3 to 32.0 at +10 dBm | CI run |
-| wake_pulse | 1 | 15.9 | CI run |
-| fieldon | 1 | 11.4 | CI run |
-| demod_mc, demodulator alone | 8 samples | 3.4 to 3.8 | CI run |
-| demod_frame and demod_cw, extracted, KLU | 7 | 8.3 to 9.1 | CI run |
-| device_voltages | 3 | 2.3 to 2.4 wall | CI run, from its files' times |
-| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.5 wall | CI run; skew from its files' times |
+| rf_decode | 7 | 20.1 at -9 dBm, 20.8 to 21.2 at -6 dBm, 25.2 to 26.2 at +10 dBm | CI run |
+| wake_pulse | 1 | 12.4 | CI run |
+| fieldon | 1 | 8.3 | CI run |
+| demod_mc, demodulator alone, reduced | 8 samples | 3.0 to 4.0 | CI run |
+| demod_frame and demod_cw, extracted | 7 | 6.0 to 7.1 | CI run |
+| device_voltages | 3 | about 2 wall | CI run, from its files' times |
+| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 wall | CI run; skew from its files' times |
 
-The CI run took 36.9 minutes of wall time and 280 CPU minutes (279.4 in the two sign-off runs), over
-the 250 that the project aims at, and the three +10 dBm rf_decode runs are over the 30 minutes allowed
-for one run. Machines differ, too: the machine of an earlier CI ran an extracted demodulator frame of
-the earlier layout in about 23 minutes, where this one took 9.6 in a run by hand. This stands in `signoff/pending` as
-run_time. `.ci/run` starts the macro's configuration with two jobs more than there are cores, so that
-its late whole-macro runs do not wait behind the mismatch samples, and the demodulator's once no more
-than three quarters of the cores run ngspice. `scripts/cpu_minutes.py` prints the CPU minutes of each
+The CI run took about 50 minutes of wall time and 267.9 CPU minutes (220.6 for the macro's
+configuration, 47.4 for the demodulator's), over the 250 that the project aims at, so run_time stays in
+`signoff/pending`. Every run is under 30 CPU minutes. The comparator bench ran there at a 50 ns step,
+where one of its 30 samples stopped with a timestep too small. It is back at 20 ns with the rail's
+store on VRECT, which costs a few CPU minutes more. `.ci/run` gives the demodulator's configuration a quarter of the cores and the macro's
+the rest, so no more ngspice runs than cores share the machine. In a 3 us slice, eleven runs on the eight
+cores took 7% more CPU time each than seven. `scripts/cpu_minutes.py` prints the CPU minutes of each
 configuration and the wall minutes of every run.
 
 ## Running it
@@ -151,7 +156,7 @@ Everything not met yet is listed in `signoff/pending`.
 On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signoff`:
 
 ```
-make rf_decode      # the main bench, rf_decode at typical (three input levels, about 22 to 27 CPU minutes each)
+make rf_decode      # the main bench, rf_decode at typical (three input levels, about 20 to 26 CPU minutes each)
 make test           # the tests of the measurement and reduction code (pytest)
 make extracted      # the demodulator's GDS from layout/demod.tcl, its extraction and the reduced netlist
 ```
