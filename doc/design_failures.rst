@@ -273,9 +273,9 @@ Benches
   Two earlier cuts were dropped. Merging each chain whole put half of the averaging resistor's
   0.5 pF of distributed capacitance straight onto div2, and DOUT edges of the demodulator frame at tt
   moved by up to 10 ns against Magic's netlist. Keeping only the end segments moved FILT by 1.1% in the
-  slice. With the doubling pieces, the largest DOUT edge difference in the demodulator frame at tt is
-  1.6 ns at an RF peak of 1.1 V and 0.9 ns at 2.4 V (``make reduction``), against 1 ns for the step
-  limit.
+  slice. With the doubling pieces, the largest DOUT edge difference in the demodulator frame at tt was
+  1.6 ns at an RF peak of 1.1 V and 0.9 ns at 2.4 V in scratch runs at the 90 ps step, and 4.9 ns and
+  1.6 ns at the 100 ps step with KLU (``make reduction``).
 - **The demodulator alone ran over 20 CPU minutes a frame on the reduced netlist.** demod_mc ran with
   ngspice's default solver. With KLU, as the demodulator's own frame benches already used, the same
   frame took 4.1 CPU minutes. In the whole macro KLU made no difference in the 3 us slice.

@@ -73,7 +73,8 @@ Every bench of the macro that holds the demodulator simulates the same extractio
 fingers into one device, and cuts each resistor chain into pieces that double in size from each end,
 so the averaging resistor's 90 segments become 11. Every wiring capacitor is kept, and one on a merged
 node is shared between its piece's ends by position. That leaves 23 MOS and 28 rhigh. `make reduction`
-runs the demodulator frame at a corner on both netlists and compares DOUT edge by edge. The comparator
+runs the demodulator frame at a corner on both netlists and compares DOUT edge by edge. At tt the
+largest difference was 4.9 ns at an RF peak of 1.1 V and 1.6 ns at 2.4 V. The comparator
 bench alone keeps the comparator's schematic.
 
 ![demodulator layout](doc/demod_layout.png)
