@@ -17,7 +17,7 @@ xldo vrect vref ib_ldo pd vldo 0 ldo
 * LOADS
 rload vldo 0 220k
 cload vldo 0 100p
-* The bias inputs of the POR and the demodulator, diode-connected PMOS on VLDO
+* The bias inputs of the POR and the demodulator, diode-connected PMOS on VLDO at the sizes of Xpb and XMb
 cib_por ib_por 0 10f
 cib_dem ib_dem 0 10f
 xpor ib_por ib_por vldo vldo sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.7u ps=8.7u

@@ -17,7 +17,7 @@ xpor vldo pd ib_por rst_n 0 por
 * LOADS
 rload vldo 0 220k
 cload vldo 0 100p
-* The demodulator's bias input, its diode-connected PMOS on VLDO
+* The demodulator's bias input, its diode-connected PMOS on VLDO at XMb's size
 cib_dem ib_dem 0 10f
 xdem ib_dem ib_dem vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u
 xload load_y rst_n vldo 0 sg13g2_inv_1

@@ -171,8 +171,9 @@ the whole macro at the span's ends were made. The findings below went into the n
        slice of the macro, reltol 3e-3 and KLU. Mismatch frames run the demodulator alone on a DC-fed
        VLDO. The comparator's current sources use 1.8 um fingers. The macro's benches simulate the
        demodulator's extraction reduced by haawakefront.reduce, checked against Magic's netlist by
-       ``make reduction``. CI runs no more ngspice jobs than there are cores. Not met: a clean-clone CI run took 267.9 CPU minutes against 250, with every run under 30;
-       listed as run_time in the pending list.
+       ``make reduction``. CI runs no more ngspice jobs than there are cores. Not met: a clean-clone
+       CI run of 8a3076c took 267.9 CPU minutes against 250, with every run under 30, listed as
+       run_time in the pending list.
      - CPU minutes of every bench in the README, from the CI run
    * - V5
      - high

@@ -136,7 +136,7 @@ total). One more ngspice run, a scratch frame, shared the machine for most of th
 | fieldon | 1 | 8.3 | CI run |
 | demod_mc, demodulator alone, reduced | 8 samples | 3.0 to 4.0 | CI run |
 | demod_frame and demod_cw, extracted | 7 | 6.0 to 7.1 | CI run |
-| device_voltages | 3 | about 2 wall | CI run, from its files' times |
+| device_voltages | 3 | 1.7 to 1.8 wall | CI run, from its files' times |
 | startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 wall | CI run; skew from its files' times |
 
 The CI run took about 50 minutes of wall time and 267.9 CPU minutes (220.6 for the macro's
