@@ -23,7 +23,7 @@ layout:
 
 # The macro's benches simulate the drawn demodulator from this reduced netlist
 extracted: layout
-	signoff extract signoff/demod.toml demod
+	signoff extract -D reduced= signoff/demod.toml demod
 	mkdir -p build/reduced
 	$(PYTHON) -m haawakefront.reduce build/extracted/demod.spice build/reduced/demod.spice
 

@@ -4,12 +4,12 @@ demod_cw: demodulator alone on a DC-fed VLDO, averaging node started at its long
 .include $ROOT/benches/parts/loads.inc
 .include $ROOT/tests/cases/demod_alone_frame.inc
 
-* The reset ends at 1.5 us, once the envelope has settled, so the precharge has little time to move AVG
+* The reset ends at 1.5 us, once the envelope has settled. The precharge stays on for about 18 us more
 Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vdd} rf_peak_v={rf_peak_v} depth={depth} release=1.5u
 Xdemod rf vldo ib rst_n dout 0 demod
 
 * START
-* AVG starts at avg0, and the peak hold at the level whose tap gives avg0, so the precharge holds AVG there too.
+* AVG starts at avg0, and the peak hold at the level whose tap gives avg0, so the precharge holds AVG there.
 * The ratio is XRp2 over XRp1 and XRp2 in demod.
 .ic v(xdemod.avg)={avg0} v(xdemod.peak)={avg0*(1156+288)/288} v(xdemod.ptap)={avg0}
 

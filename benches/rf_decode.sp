@@ -18,7 +18,7 @@ Xmacro rf vrect vldo pd rst_n dout 0 haawakefront
 
 .control
 save v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
-tran 5n 75u 0 100p uic
+tran 5n 73.5u 0 100p uic
 linearize v(notch) v(pdwave) v(dout) v(rst_n) v(vldo) v(vrect)
 set wr_singlescale
 set wr_vecnames

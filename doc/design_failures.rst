@@ -153,6 +153,21 @@ Demodulator
   short. XRavg is back at 40 Mohm with 2.5 pF, and with the new comparator sources kept all seven
   rf_decode points decode again.
 
+- **ac below ground while VLDO is down (fixed).** At field-on under a +10 dBm carrier, and in
+  power-down under a carrier, VLDO is near 0 V and XD1 clamps ac near -0.9 V. ac was an n+ diffusion
+  in the substrate, so device_well_forward read -0.92 to -0.94 V in the CI run of 8a3076c. XD1 now
+  sits in a deep n-well tub, drawn with the kit's generator, with its ring on VLDO and its p-well
+  tied to VSS through XRw (6 kohm rhigh). The sign-off LVS refuses the kit's isolbox in a drawn
+  cell's schematic ("neither a defined subcircuit nor a device of the kit"), so the tub's junctions
+  are in neither netlist; both stay reverse biased. XRw keeps the p-well a net of its own, so LVS
+  fails when the tub is missing (planted layout fault demod_layout_tub_missing), and the device bench
+  counts an NMOS on such a net as isolated. The KLayout deck first asked for 1.24 um of tub around the
+  p-well tap and 0.62 um of n-well over the tub's edge, which the generator's ring gives only in part;
+  four n-well strips inside the ring make it up. In a device_voltages sim after the change ac still
+  reaches -0.92 to -0.94 V, now inside the tub with the p-well at -0.08 to -0.10 V, and the lowest
+  substrate diffusion is the multiplier's XD3 well: -0.227 V at tt, -0.248 V at slow, -0.209 V at
+  fast (reduced extraction).
+
 - **pulse_low missed at fast on the layout (open).** With the reduced extraction in the macro, the
   rf_decode frame at fast and -6 dBm decodes but its first data-0 after the delimiter comes out 0.44 us
   short (pulse_low 0.442 us in the CI run, limit 0.3). The other pulses are 0.23 to 0.32 us short. The
@@ -161,9 +176,9 @@ Demodulator
   little overdrive, and the step moves it. On Magic's netlist as it is, at 100 ps, the same frame
   gives 0.472 us, so the layout causes it and the reduction moves it by 0.03 us.
   Which wiring capacitance does it has not been traced. The scratch wake fix in the next note gave
-  0.135 us in this frame on the schematic, and is the first thing to try on the layout.
+  0.135 us in this frame on the schematic, but it is not adopted (next note).
 
-- **Wake case lost after the precharge tap moved to 0.2 of the peak (open).** In the wake_pulse bench
+- **Wake case lost after the precharge tap moved to 0.2 of the peak (fixed).** In the wake_pulse bench
   (tt, -6 dBm, DC-fed rail) PD falls at 0.5 us and the lead notch starts at 3 us. By then the carrier
   at RF is still weak, because the multiplier's stage capacitors are still charging, so ENV and the
   held peak reach only 0.64 V against 0.93 V once settled. RST_N rises at 6.8 us, 3.8 us into the
@@ -187,6 +202,26 @@ Demodulator
   59,306 to 64,721 um2, and on the extraction gives 0.140 and 0.160 us in the demodulator frame at tt
   and 0.210 us in demod_cw at slow. The remaining rf_decode corners, the mismatch frames, wake_pulse
   on the layout and the device voltages have not been run on it.
+
+  It is not adopted. With XRtrack outweighing XRavg 40 to 1, AVG is a threshold at 0.2 of the held
+  peak with a 4 us time constant, and XRavg's 100 us average of the frame is left with a fortieth of
+  its weight. The specification builds the demodulator on an averaging node that is precharged on
+  wake, and the architecture's averaging time constant of at least 100 us with a tap for the frame
+  mean answers the drift of the threshold position (the design review's threshold-position finding).
+  The fix has to keep that node.
+
+  The fix in the design keeps the precharge switch on for a set time after RST_N rises. The reset
+  PMOS XMrp holds the switch's gate, pre, at VLDO during reset, and after it pre falls through XRt
+  (13.6 Mohm, 88 short segments above XCpk) into XCt (2.5 pF), so XMsw turns off about 18 us after
+  RST_N rises: longer than a delimiter and the peak hold's settling after it. A current source into a
+  capacitor with an inverter was the first idea; it needs four more MOS, which cost CPU minutes in
+  every frame, while the RC needs none and replaces the reset inverter's NMOS. While the window is
+  open AVG follows ptap within about 1.7 us; afterwards it is the 100 us averaging node again. In the
+  rf_decode frame the window closes inside the delimiter, so every later pulse is judged with AVG
+  averaging; in the demodulator-alone frame (RST_N at 5 us) the delimiter and data-0 fall inside it.
+  On the schematic, wake_pulse at tt decodes with 0 errors and 0.154 us, the demodulator frame at tt
+  gives 0.105 and 0.096 us, and rf_decode at fast and -6 dBm 0.140 us. The drawn cell keeps its
+  outline (59,306 um2): XRt sits above XCpk and XCt above XCavg.
 
 Benches
 -------

@@ -54,8 +54,9 @@ class Frame:
 SYMBOL_TARI = {"data0": 1.0, "data1": 1.5, "rtcal": 2.5}
 
 # FRAMES
-# rf_decode: PD falls at 2 us and the delimiter 19.5 us later; the payload is 1 0
-RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 75.0, wake_figures=True)
+# rf_decode: PD falls at 2 us and the delimiter 19.5 us later; the payload is 1 0. The run stops
+# 2 us after the last notch ends, time for DOUT's last rise.
+RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 73.5, wake_figures=True)
 
 # demod_alone: the demodulator alone on a DC-fed VLDO; RST_N rises at 5 us, the delimiter falls at 7 us
 DEMOD_ALONE = Frame("demod_alone", 0.0, 7.0, ("data0", "data1"), 37.0)

@@ -2,11 +2,16 @@
 
 * ENVELOPE DOUBLER
 * XCc and XCa halve the carrier at ac, so the doubler's devices see under 2 V at +10 dBm.
-* XD1 clamps ac to VLDO instead of VSS. That keeps ac, an n+ diffusion in the substrate, above
-* ground, and the clamp's drop no longer comes off the -6 dBm envelope.
+* XD1 clamps ac to VLDO instead of VSS, so the clamp's drop no longer comes off the -6 dBm envelope.
+* While VLDO is still down under a carrier, ac swings to about -0.9 V. XD1 therefore sits in a deep
+* n-well tub drawn with its ring on VLDO, and ac's n+ diffusion is in the tub's p-well, not in the
+* substrate. The tub's isolbox is not in this netlist, because the sign-off LVS refuses an isolbox in a
+* drawn cell's schematic; both of its junctions stay reverse biased and add a few fF. XRw keeps the
+* p-well a net of its own, so LVS fails if the tub is missing.
 XCc rf ac cap_cmim w=7.3u l=7.3u                                        ; 80 fF, with XCa sets ac at half of RF
 XCa ac vss cap_cmim w=7u l=7u                                           ; 73 fF, the smallest cap_cmim
-XD1 vldo vldo ac vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2u: low drop at the -6 dBm peak current
+XD1 vldo vldo ac pw1 sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2u: low drop at the -6 dBm peak current
+XRw pw1 vss vss rhigh w=0.5u l=2u                                       ; 6 kohm tie of XD1's isolated p-well to VSS
 XD2 env env ac env sg13_hv_pmos w=2u l=0.4u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; as XD1, well on the cathode so no junction conducts backwards
 XCe env vss cap_cmim w=3.2u l=3.2u                                      ; 15 fF, XRf takes the rest of the ripple
 
@@ -23,14 +28,17 @@ XRavg div2 avg vss rhigh w=0.5u l=13500u                                ; 40 Moh
 XCavg avg vss cap_cmim w=40.8u l=40.8u                                  ; 2.5 pF, area balanced against XRavg
 
 * PEAK HOLD AND PRECHARGE
-* The precharge copies a held peak, not div2, because RST_N may rise inside a notch.
+* The precharge copies a held peak, not div2, because RST_N may rise inside a notch. It stays on for
+* about 18 us after RST_N rises, longer than a delimiter and the peak hold's settling after it, so a
+* reset that ends inside a notch, while the carrier is still building up, leaves no stale level on AVG.
 XD3 peak peak ac peak sg13_hv_pmos w=0.4u l=0.4u ad=0.14p as=0.14p pd=1.48u ps=1.48u ; XD2 scaled to its load, so peak and env drop alike
 XCpk peak vss cap_cmim w=81.6u l=81.6u                                  ; 10 pF, holds through a 12.5 us delimiter
 XRp1 peak ptap vss rhigh w=0.5u l=1156u                                 ; 3.42 Mohm, 40 us hold with XCpk
 XRp2 ptap vss vss rhigh w=0.5u l=288u                                   ; 854 kohm, ptap at 0.2 of the peak, the level AVG settles at under CW
-XMsw avg rst_b ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long L for low leakage onto avg
-XMrp rst_b rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives one gate
-XMrn rst_b rst_n vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; drives one gate
+XMsw avg pre ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long L for low leakage onto avg
+XMrp pre rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds pre at VLDO during reset against XRt's 81 nA
+XRt pre vss vss rhigh w=0.5u l=4598u                                    ; 13.6 Mohm, 34 us with XCt; fits above XCpk as 88 short segments
+XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre falls below XMsw's turn-on near 0.65 V about 18 us after RST_N
 
 * COMPARATOR
 Xcmp avg filt notch vldo ib vss demod_comparator

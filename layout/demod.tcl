@@ -36,9 +36,9 @@ proc place {name kind x y args} {
 # Three metal3 buses: above the transistor row (drains and sources), below it (gates and
 # well taps) and above that again for the passives. x1 and o1 run between supply tracks,
 # away from the logic nets.
-set nets(upper) {vldo x1 vss o1 tail hyst ib o2 notch mid dout rst_b avg ptap}
-set nets(lower) {vldo x1 vss o1 ib tail avg filt o2 notch rst_n rst_b}
-set nets(global) {vss avg div2 filt ptap peak env ac vldo}
+set nets(upper) {vldo x1 vss o1 tail hyst ib o2 notch mid dout pre avg ptap}
+set nets(lower) {vldo x1 vss o1 ib tail avg filt o2 notch rst_n pre}
+set nets(global) {vss avg div2 filt ptap peak env ac vldo pre}
 set base(upper) 4.0
 set base(lower) -6.0
 set base(global) 19.0
@@ -153,26 +153,27 @@ set group [row [list \
     [list XMsab sg13_lv_pmos 0.5 0.5 2 {x1 hyst o1} {notch o2}] \
     [list XMip sg13_lv_pmos 1 0.2 1 {notch vldo} {o2}] \
     [list XMop sg13_lv_pmos 1 0.2 2 {dout vldo dout} {notch rst_n}] \
-    [list XMrp sg13_lv_pmos 0.5 0.5 1 {rst_b vldo} {rst_n}]]]
+    [list XMrp sg13_lv_pmos 0.5 0.5 1 {pre vldo} {rst_n}]]]
 lassign $group left right
 rect nwell [expr {$left - 0.8}] -5.0 [expr {$right + 0.8}] 2.0
 taps vldo nsd nsc [expr {$left - 0.3}] [expr {$right + 0.3}]
 
-# NMOS OF THE OUTPUT STAGE AND RESET
+# NMOS OF THE OUTPUT STAGE AND PRECHARGE SWITCH
 # Next to XMl, so o2 stays short: XMl pulls it up with only 200 nA.
 set cursor [expr {$cursor + 4.0}]
 set group [row [list \
     [list XMn sg13_lv_nmos 2 0.3 1 {o2 vss} {o1}] \
     [list XMin sg13_lv_nmos 0.5 0.2 1 {notch vss} {o2}] \
     [list XMon sg13_lv_nmos 1 0.2 2 {dout mid vss} {notch rst_n}] \
-    [list XMrn sg13_lv_nmos 0.5 0.5 1 {rst_b vss} {rst_n}] \
-    [list XMsw sg13_lv_nmos 0.5 1 1 {avg ptap} {rst_b}]]]
+    [list XMsw sg13_lv_nmos 0.5 1 1 {avg ptap} {pre}]]]
 lassign $group left right
 taps vss psd psc [expr {$left - 0.3}] [expr {$right + 0.3}]
 
 # INPUT PAIR
 # ABBA on one diffusion: XM1 takes the outer gates, XM2 the inner ones, tail in between.
-set cursor [expr {$cursor + 4.0}]
+# The gap is 2.48 um over the usual 4 um, the place of a reset inverter's NMOS that the precharge
+# timer made redundant, which keeps every later group and riser at its x.
+set cursor [expr {$cursor + 6.48}]
 set group [row [list \
     [list DP1 sg13_lv_pmos 3 3 1 {tail tail} {tail}] \
     [list XM12 sg13_lv_pmos 3 3 4 {x1 tail o1 tail x1} {avg filt filt avg}] \
@@ -199,7 +200,7 @@ foreach {net x buses} {
     o2 46.9 {lower upper}
     notch 50.9 {lower upper}
     o1 58.4 {lower upper}
-    rst_b 66.4 {lower upper}
+    pre 66.4 {lower upper global}
     ptap 67.9 {upper global}
     avg 69.9 {lower upper global}
     filt 85.9 {lower global}
@@ -329,6 +330,16 @@ proc capacitor {name x y w count top bottom} {
 capacitor XCavg 115.0 [expr {$y0 + 27.5}] 20.4 2 avg vss
 capacitor XCpk 185.0 [expr {$y0 + 49.0}] 27.2 3 peak vss
 
+# PRECHARGE TIMER
+# XRt in 88 short segments above XCpk, and XCt above XCavg, both away from the doubler. pre
+# reaches the transistors on the global bus's top track.
+set yt 124.0
+resistor XRt 142.0 $yt 0 88 52.25
+meander 142.0 $yt 0 88 52.25
+terminal pre 142.0 $yt 0 52.25
+terminal vss 142.0 $yt 87 52.25
+capacitor XCt 117.0 107.0 20.4 2 pre vss
+
 # ENVELOPE DOUBLER
 # Inside its own substrate ring so the carrier stays out of the averaging and bias nodes.
 set ring {262.0 29.0 300.0 66.0}
@@ -365,7 +376,29 @@ proc diode {name kind w l x y tied anode} {
         drop $tied [expr {$x - $half}] $y global {0.26 0.3}
     }
 }
-diode XD1 sg13_hv_nmos 2 0.45 287.0 36.0 vldo ac
+diode XD1 sg13_hv_nmos 2 0.45 284.5 36.0 vldo ac
+
+# ISOLATED P-WELL OF XD1
+# ac swings below ground while VLDO is down, so XD1 sits in a deep n-well tub whose ring is on
+# VLDO. The kit's generator draws the tub and its ring around the box; its ring overlaps the tub by
+# 0.37 um, and the kit asks 0.62 um of n-well there. The p-well's tap reaches VSS through XRw, a
+# short rhigh outside the tub, so the p-well stays a net of its own.
+box 282.2um 32.2um 286.8um 40.0um
+sg13g2::deep_nwell_draw
+foreach {x1 y1 x2 y2} {282.2 32.2 282.9 40.0 286.1 32.2 286.8 40.0 282.2 32.2 286.8 32.9 282.2 39.3 286.8 40.0} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+drop vldo 282.17 36.0 global {0.26 0.3}
+rect psd 283.45 33.45 285.55 33.85
+rect psc 283.6 33.54 285.4 33.76
+rect metal1 283.4 33.5 285.55 33.8
+resistor XRw 280.0 34.0 0 1 2
+via 1 283.55 33.65
+rect metal2 283.45 33.55 283.65 37.0
+rect metal2 279.9 36.8 283.65 37.0
+via 1 280.0 36.56
+rect metal2 279.9 36.56 280.1 37.0
+terminal vss 280.0 34.0 0 2
 diode XD2 sg13_hv_pmos 2 0.4 291.5 36.0 env ac
 diode XD3 sg13_hv_pmos 0.4 0.4 296.5 36.0 peak ac
 

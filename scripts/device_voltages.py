@@ -66,12 +66,14 @@ def flatten(cells, name, path, nets, devices):
     def net(word):
         return local.get(word, f"{path}.{word}")
 
-    # An NMOS whose bulk is the p-well net of an isolbox in the same cell sits in that isolated well
+    # An NMOS sits in an isolated p-well if its bulk is the p-well net of an isolbox in the same cell, or
+    # any net but the substrate: on a p-substrate a p-well is a net of its own only inside a deep n-well
+    # tub, and LVS of a drawn cell fails if the tub is missing, since the p-well then joins VSS.
     wells = {net(nodes[0]) for _, nodes, model, _ in cell["parts"] if model == "isolbox"}
     for instance, nodes, model, values in cell["parts"]:
         mapped = [net(word) for word in nodes]
         if model in MOS:
-            isolated = MOS[model][1] == "n" and mapped[3] in wells
+            isolated = MOS[model][1] == "n" and (mapped[3] in wells or mapped[3] != "0")
             devices.append({"name": f"{path}.{instance}", "model": model, "nodes": mapped, "isolated": isolated,
                             "length": length(values.get("l", "0"))})
         elif model == "isolbox":

@@ -21,6 +21,11 @@ XR y vss vss rhigh w=0.5u l=10u
 XD1 vss vss q vss sg13_hv_nmos w=1u l=1u
 Xiso vss p vss isolbox w=5u l=5u
 .ends
+.subckt tub v q vss
+XD1 v v q pw sg13_hv_nmos w=2u l=0.45u
+XRw pw vss vss rhigh w=0.5u l=2u
+XM2 q v vss vss sg13_lv_nmos w=1u l=1u
+.ends
 """
 
 
@@ -40,6 +45,26 @@ def test_nmos_on_an_isolbox_well_is_isolated():
     devices = {device["name"]: device for device in flat("isolated", ["vrect", "n1", "0"])}
     assert devices["xtop.xd1"]["isolated"]
     assert devices["xtop.xiso"]["nodes"] == ["0", "vrect", "0"]
+
+
+def test_nmos_on_a_p_well_net_of_its_own_is_isolated():
+    devices = {device["name"]: device for device in flat("tub", ["vldo", "ac", "0"])}
+    assert devices["xtop.xd1"]["isolated"]
+    assert devices["xtop.xd1"]["nodes"][3] == "xtop.pw"
+    assert not devices["xtop.xm2"]["isolated"]
+
+
+def test_tub_junction_is_not_a_substrate_diffusion():
+    devices = flat("tub", ["vldo", "ac", "0"])
+    rows = {}
+    for index, device in enumerate(devices):
+        if device["name"] == "xtop.xd1":
+            rows[index] = [1.0, 0.0, 1.0, 0.0, -0.9, -0.1]
+        else:
+            rows[index] = [0.5, 0.5, 0.5, -0.2, 0.0, 0.0]
+    figures = device_voltages.worst(devices, {"deck": rows})
+    assert figures["well_min_v"][0] == -0.2
+    assert abs(figures["isolated_junction_forward_v"][0] - 0.8) < 1e-12
 
 
 def test_substrate_diffusion_sets_the_lowest_well_voltage():
