@@ -3,7 +3,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all deps frames test layout extracted reduction rf_decode bench signoff pending crossings clean
+.PHONY: all deps frames test layout extracted reduction rf_decode bench signoff pending crossings sweep clean
 
 all: frames test
 
@@ -39,6 +39,16 @@ bench: extracted
 
 crossings: extracted
 	$(PYTHON) scripts/crossings.py
+
+# The demodulator model at every corner from -15 to +15 dBm and over notch edge times, into doc/sweep
+# (make -j3 sweep runs the corners side by side). signoff sim exits non-zero when a model row is
+# missed, and the sweep records that corner all the same; a run that wrote no parameters stops it.
+SWEEP_CORNERS := tt slow fast
+sweep: $(SWEEP_CORNERS:%=sweep-%)
+
+sweep-%: extracted
+	-signoff sim $(CONFIG) model --corner $* --out build/sweep/$*
+	$(PYTHON) -m haawakefront.model_sweep $* build/sweep/$*/spec/model/$*/params.json doc/sweep
 
 signoff: extracted
 	signoff run $(CONFIG)

@@ -4,7 +4,7 @@ demod_cw: demodulator alone on a DC-fed VLDO, averaging node started at its long
 .include $ROOT/benches/parts/loads.inc
 .include $ROOT/tests/cases/demod_alone_frame.inc
 
-* The reset ends at 1.5 us, once the envelope has settled. The precharge stays on for about 18 us more
+* The reset ends at 1.5 us, once the envelope has settled. The precharge stays on for 20 to 25 us more
 Xfixture rf vldo ib rst_n dout notch 0 demod_fixture supply_v={vdd} rf_peak_v={rf_peak_v} depth={depth} release=1.5u
 Xdemod rf vldo ib rst_n dout 0 demod
 

@@ -168,7 +168,7 @@ Demodulator
   substrate diffusion is the multiplier's XD3 well: -0.227 V at tt, -0.248 V at slow, -0.209 V at
   fast (reduced extraction).
 
-- **pulse_low missed at fast on the layout (open).** With the reduced extraction in the macro, the
+- **pulse_low missed at fast on the layout (fixed).** With the reduced extraction in the macro, the
   rf_decode frame at fast and -6 dBm decodes but its first data-0 after the delimiter comes out 0.44 us
   short (pulse_low 0.442 us in the CI run, limit 0.3). The other pulses are 0.23 to 0.32 us short. The
   same frame on the schematic demodulator gives 0.255 us at both the 90 and the 100 ps step, while the
@@ -177,6 +177,13 @@ Demodulator
   gives 0.472 us, so the layout causes it and the reduction moves it by 0.03 us.
   Which wiring capacitance does it has not been traced. The scratch wake fix in the next note gave
   0.135 us in this frame on the schematic, but it is not adopted (next note).
+
+  The precharge window of the next note fixes it: the switch stays on into the delimiter, so AVG
+  leaves the delimiter at the peak hold's tap and not averaged down towards the notch level. On the
+  reduced extraction with the window (before the tub of XD1 was drawn), rf_decode at fast and -6 dBm
+  gives 0.075 us, at tt and +10 dBm 0.022 us, and wake_pulse at tt 0 errors and 0.081 us; the
+  demodulator alone over 8 mismatch samples at tt gives 0 errors and 0.143 to 0.170 us (signoff sim
+  runs). The schematic gives 0.140 us at fast and -6 dBm.
 
 - **Wake case lost after the precharge tap moved to 0.2 of the peak (fixed).** In the wake_pulse bench
   (tt, -6 dBm, DC-fed rail) PD falls at 0.5 us and the lead notch starts at 3 us. By then the carrier
@@ -212,11 +219,11 @@ Demodulator
 
   The fix in the design keeps the precharge switch on for a set time after RST_N rises. The reset
   PMOS XMrp holds the switch's gate, pre, at VLDO during reset, and after it pre falls through XRt
-  (13.6 Mohm, 88 short segments above XCpk) into XCt (2.5 pF), so XMsw turns off about 18 us after
+  (13.6 Mohm, 88 short segments above XCpk) into XCt (2.5 pF), so XMsw turns off some 20 to 25 us after
   RST_N rises: longer than a delimiter and the peak hold's settling after it. A current source into a
   capacitor with an inverter was the first idea; it needs four more MOS, which cost CPU minutes in
   every frame, while the RC needs none and replaces the reset inverter's NMOS. While the window is
-  open AVG follows ptap within about 1.7 us; afterwards it is the 100 us averaging node again. In the
+  open AVG follows ptap within about 2 us; afterwards it is the 100 us averaging node again. In the
   rf_decode frame the window closes inside the delimiter, so every later pulse is judged with AVG
   averaging; in the demodulator-alone frame (RST_N at 5 us) the delimiter and data-0 fall inside it.
   On the schematic, wake_pulse at tt decodes with 0 errors and 0.154 us, the demodulator frame at tt
@@ -329,6 +336,16 @@ Benches
   than seven. The seven rf_decode frames still take 160 CPU minutes.
   The next cuts are in the circuits: the reference, LDO and POR hold 61 of the macro's 95 MOS, and the
   demodulator's averaging resistor is 90 of its 114 extracted segments.
+- **CI over its CPU budget (third attempt, met).** The demodulator's configuration now simulates the
+  reduced extraction, as the macro's benches do, through the sign-off command's own 'extracted' key,
+  which checks that netlist against the schematic and against Magic's capacitance. Its seven frames
+  went from 6.0 to 7.1 CPU minutes each to 3.4 to 3.9. rf_decode now stops 2 us after its last notch
+  ends instead of 3.5 us, which leaves time for DOUT's last rise. A clean-clone CI run of 8fa6708 took
+  245.5 CPU minutes (macro 218.3, demodulator 27.2) and 52 minutes of wall time. Grounding the
+  extraction's smallest coupling capacitors was also tried in scratch runs: 709 of the reduced
+  netlist's 1,271 capacitors are under 0.05 fF and hold 0.4% of its capacitance. Timings on the loaded
+  machine scattered by 15% between repeats, and grounding every coupling under 0.2 fF made the
+  operating point fail, so it was not taken further.
 - **Comparator samples stopped on the reference.** Once the bench held the comparator alone, without
   the idle demodulator that had carried its subcircuit in, one of the 30 mismatch samples stopped with a
   timestep too small on the reference's power-down inverter at a 50 ns step, and two on VRECT at 20 ns.

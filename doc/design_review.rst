@@ -113,11 +113,12 @@ Second review
      - If RST_N rises inside a notch, a precharge that copies the averaging tap sets AVG near zero,
        and with a 100 us time constant the next delimiter is lost.
      - AVG is precharged from a passive peak hold of the envelope (10 pF, 40 us), tapped like FILT,
-       which lasts through a 12.5 us delimiter. Since the tap moved to 0.2 of the peak (V5) the case
-       fails again. The peak is held from a carrier that is still weak 2.5 us after PD release, AVG
-       starts close to FILT's notch level, and every pulse of the command is missed. Not mended yet.
-     - wake_pulse_decode and wake_pulse_width (own rows, typical, failing and listed in
-       signoff/pending)
+       which lasts through a 12.5 us delimiter. Once the tap moved to 0.2 of the peak (V5) the case
+       failed again: the peak was held from a carrier still weak 2.5 us after PD release. The
+       precharge switch now stays on for 20 to 25 us after RST_N rises (an RC of 13.6 Mohm and
+       2.5 pF on its gate), longer than a delimiter and the peak hold's settling after it, and AVG
+       averages again after that.
+     - wake_pulse_decode and wake_pulse_width (own rows, typical)
    * - C3
      - high
      - VREF rests on Vsg(hv) - Vsg(lv). The kit's ss and ff move both together, but lv and hv come
@@ -171,9 +172,9 @@ the whole macro at the span's ends were made. The findings below went into the n
        slice of the macro, reltol 3e-3 and KLU. Mismatch frames run the demodulator alone on a DC-fed
        VLDO. The comparator's current sources use 1.8 um fingers. The macro's benches simulate the
        demodulator's extraction reduced by haawakefront.reduce, checked against Magic's netlist by
-       ``make reduction``. CI runs no more ngspice jobs than there are cores. Not met: a clean-clone
-       CI run of 8a3076c took 267.9 CPU minutes against 250, with every run under 30, listed as
-       run_time in the pending list.
+       ``make reduction``; the demodulator's own configuration simulates that reduced netlist too.
+       CI runs no more ngspice jobs than there are cores. A clean-clone CI run of 8fa6708 took 245.5
+       CPU minutes and 52 minutes of wall time, with every run under 30.
      - CPU minutes of every bench in the README, from the CI run
    * - V5
      - high
@@ -194,8 +195,13 @@ the whole macro at the span's ends were made. The findings below went into the n
      - The multiplier's first n-well swung to -0.7 V at -6 dBm and about -1.25 V at +10 dBm, and the
        doubler's ac node to -0.7 V, forward-biasing junctions to the substrate. PSP has no substrate
        terminal, so no run showed it.
-     - The multiplier's first diode is an NMOS in an isolated p-well on VSS, with the kit's isolbox junctions in the netlist and its n-ring on VRECT. The doubler clamp now holds ac above ground while VLDO is up. While VLDO is down ac still reaches about -0.97 V, which stays open.
-     - device_well_forward (own row, every corner, listed as unmet) and device_isolated_well
+     - The multiplier's first diode is an NMOS in an isolated p-well on VSS, with the kit's isolbox
+       junctions in the netlist and its n-ring on VRECT. The doubler clamp holds ac above ground while
+       VLDO is up; while VLDO is down ac still reaches about -0.9 V, so the clamp XD1 is drawn in a
+       deep n-well tub with its ring on VLDO and its p-well tied to VSS through a 6 kohm rhigh. The
+       sign-off LVS refuses an isolbox in a drawn cell's schematic, so that tub's junctions are in
+       neither netlist; the p-well's own net lets LVS catch a missing tub (planted layout fault).
+     - device_well_forward (own row, every corner) and device_isolated_well; demod_layout_tub_missing
    * - V8
      - medium
      - The quiescent bench held PD low from the start, so the reference started only through ngspice's
@@ -213,3 +219,47 @@ the whole macro at the span's ends were made. The findings below went into the n
        rail step, and the third holds that step except at slow and has not yet been run over mismatch
        or in the macro. They are described in the design failures notes.
      - ldo_skew (own row, typical)
+
+Model cases
+-----------
+
+The model (haawakefront.model, run by the model bench and by ``make sweep``) was given the cases that
+the transistor frames cannot afford. Its figures are in the README and the datasheet, each with its
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - AVG drifts over a long frame once the precharge window closes, moving the trip point between
+       the first and the last pulse.
+     - The model follows AVG through the precharge window and then with its 100 us averaging, over the
+       whole rf_decode frame, and reports the first and the last pulse's width error at every point.
+     - model bench (sweep.txt in its run folder), doc/sweep/sweep_*.txt (``make sweep``)
+   * - M2
+     - medium
+     - Notch edges at the slowest the air interface allows (0.33 Tari) move both crossings of a notch.
+     - The edge-time curve runs the model with 10-90% edges of 0.2, 0.5, 1.0, 1.5 and 2.06 us at -6,
+       0 and +10 dBm and both depths.
+     - doc/sweep/edges_*.txt (``make sweep``, model only)
+   * - M3
+     - medium
+     - At the low end of the span the comparator's own noise could flip a decision.
+     - The comparator's input-referred noise comes from .noise and is reported as an estimate, with
+       the smallest distance of FILT's steady levels from a trip point over the span in units of it.
+     - model bench notes (noise and margin); decode_sensitivity at -9 dBm on transistors
+   * - M4
+     - high
+     - Found by the model: at the top of the span the multiplier and clamp hold RF at the pin, so an
+       80% notch at the source is only about 30% deep at the pin at +10 dBm. AVG, at 0.2 of the held
+       peak, then sits at FILT's notch level, and pulses are lost from about +6 dBm up at tt and fast.
+     - None in the design yet. The threshold would have to sit nearer FILT's carrier level (about
+       0.85 of it) for both depths, which moves every pulse's crossing; it is listed as unmet.
+     - model_decode and model_pulse (listed in signoff/pending with their figures)

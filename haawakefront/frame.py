@@ -67,15 +67,20 @@ WAKE_PULSE = Frame("wake_pulse", 0.5, 19.0, ("data0", "data1"), 48.0, lead=((3.0
 FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_ALONE, WAKE_PULSE)}
 
 
-def notch_points(frame, points_per_edge=16):
+def edge_length(edge_10_90_us):
+    """Length of a raised-cosine edge with the given 10-90% time."""
+    return edge_10_90_us / (1.0 - 2.0 * math.acos(0.8) / math.pi)
+
+
+def notch_points(frame, points_per_edge=16, edge_us=EDGE_US):
     """(time_us, notch) points of the envelope's notch depth, 0 = carrier, 1 = full notch."""
     points = [(0.0, 0.0)]
     for pulse in frame.lead_pulses() + frame.pulses():
         for centre, start, stop in ((pulse.fall_us, 0.0, 1.0), (pulse.rise_us, 1.0, 0.0)):
-            begin = centre - EDGE_US / 2
+            begin = centre - edge_us / 2
             for k in range(points_per_edge + 1):
                 phase = k / points_per_edge
                 shape = 0.5 * (1.0 - math.cos(math.pi * phase))
-                points.append((begin + phase * EDGE_US, start + (stop - start) * shape))
+                points.append((begin + phase * edge_us, start + (stop - start) * shape))
     points.append((frame.stop_us, 0.0))
     return points

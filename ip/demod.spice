@@ -29,7 +29,7 @@ XCavg avg vss cap_cmim w=40.8u l=40.8u                                  ; 2.5 pF
 
 * PEAK HOLD AND PRECHARGE
 * The precharge copies a held peak, not div2, because RST_N may rise inside a notch. It stays on for
-* about 18 us after RST_N rises, longer than a delimiter and the peak hold's settling after it, so a
+* some 20 to 25 us after RST_N rises, longer than a delimiter and the peak hold's settling after it, so a
 * reset that ends inside a notch, while the carrier is still building up, leaves no stale level on AVG.
 XD3 peak peak ac peak sg13_hv_pmos w=0.4u l=0.4u ad=0.14p as=0.14p pd=1.48u ps=1.48u ; XD2 scaled to its load, so peak and env drop alike
 XCpk peak vss cap_cmim w=81.6u l=81.6u                                  ; 10 pF, holds through a 12.5 us delimiter
@@ -38,7 +38,7 @@ XRp2 ptap vss vss rhigh w=0.5u l=288u                                   ; 854 ko
 XMsw avg pre ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long L for low leakage onto avg
 XMrp pre rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds pre at VLDO during reset against XRt's 81 nA
 XRt pre vss vss rhigh w=0.5u l=4598u                                    ; 13.6 Mohm, 34 us with XCt; fits above XCpk as 88 short segments
-XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre falls below XMsw's turn-on near 0.65 V about 18 us after RST_N
+XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre reaches XMsw's turn-off near 0.6 V 20 to 25 us after RST_N
 
 * COMPARATOR
 Xcmp avg filt notch vldo ib vss demod_comparator

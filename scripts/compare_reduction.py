@@ -12,19 +12,10 @@ OUT = ROOT / "build" / "reduction"
 THRESHOLD = 0.55
 
 
-def reduced_config():
-    text = (ROOT / "signoff" / "demod.toml").read_text()
-    line = 'layout = "build/layout/{cell}.gds"'
-    if line not in text:
-        sys.exit("compare_reduction: signoff/demod.toml has no layout line to follow")
-    text = text.replace(line, line + '\nextracted = "build/reduced/{cell}.spice"')
-    path = OUT / "demod_reduced.toml"
-    path.write_text(text)
-    return path.relative_to(ROOT)
-
-
-def simulate(config, folder, corner):
-    command = ["signoff", "sim", str(config), "demod_frame", "--corner", corner, "-j", "2", "--out", str(folder)]
+def simulate(defines, folder, corner):
+    """demod_frame of signoff/demod.toml; reduced= empty there takes Magic's extraction as it is."""
+    command = ["signoff", "sim", *defines, "signoff/demod.toml", "demod_frame", "--corner", corner, "-j", "2",
+               "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         sys.exit(f"compare_reduction: {' '.join(command)} failed\n{result.stdout}{result.stderr}")
@@ -45,8 +36,8 @@ def edges(path):
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     OUT.mkdir(parents=True, exist_ok=True)
-    simulate("signoff/demod.toml", OUT / "magic", corner)
-    simulate(reduced_config(), OUT / "reduced", corner)
+    simulate(["-D", "reduced="], OUT / "magic", corner)
+    simulate([], OUT / "reduced", corner)
     runs = sorted((OUT / "magic" / "spec" / "demod_frame").glob(f"{corner}_*"))
     if not runs:
         sys.exit("compare_reduction: no demod_frame runs")

@@ -1,0 +1,247 @@
+"""Behavioural model of the demodulator: its levels, time constants and comparator as plain equations.
+
+Every parameter has a name, a unit and a range. The parameters come from block runs at one corner
+(haawakefront.model_bench); this module only holds the equations, the frame they run on and the sweep.
+Times are in seconds and voltages in volts inside the model; frames and figures use microseconds.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from haawakefront import measure
+from haawakefront.frame import EDGE_US, FRAMES, edge_length, notch_points
+
+# PARAMETERS
+# name: (unit, lowest, highest). A value outside its range is refused: the ranges are an order of
+# magnitude wider than any corner gives, so a value read in the wrong unit (a factor of 1000) fails.
+RANGES = {
+    "div2_ratio": ("1", 0.2, 1.5),           # div2 over FILT under carrier (averaging tap)
+    "tap_ratio": ("1", 0.05, 1.0),           # ptap over the held peak (XRp2 over XRp1 and XRp2)
+    "peak_ratio": ("1", 0.5, 2.0),           # the held peak over ENV under steady carrier
+    "tau_attack_s": ("s", 1e-8, 1e-4),       # the peak hold's charging towards its steady level
+    "tau_fall_s": ("s", 1e-10, 2e-6),        # FILT's lag on a falling envelope (ENV through the divider)
+    "tau_rise_s": ("s", 1e-10, 2e-6),        # FILT's lag on a rising envelope (doubler charging ENV)
+    "tau_avg_s": ("s", 1e-5, 1e-3),          # AVG's time constant towards div2, precharge off
+    "tau_track_s": ("s", 1e-7, 2e-5),        # AVG's time constant towards ptap, precharge on
+    "tau_peak_s": ("s", 5e-6, 1e-3),         # the peak hold's decay
+    "t_precharge_s": ("s", 2e-6, 1e-4),      # precharge window after RST_N rises
+    "offset_v": ("V", -0.05, 0.05),          # comparator offset, FILT against AVG
+    "hysteresis_v": ("V", 0.002, 0.2),       # comparator window
+    "delay_s": ("s", 1e-10, 1e-6),           # comparator and output stage delay
+    "noise_v": ("V", 1e-7, 1e-2),            # comparator input-referred noise, rms (an estimate)
+    "vldo_v": ("V", 0.9, 1.3),               # the demodulator's supply
+}
+# Tables of levels: (rf_peak_v, env_v, filt_v) under steady carrier, and (pin_dbm, rf_peak_v)
+LEVEL_RANGE = (0.0, 5.0)
+POWER_RANGE = (-40.0, 20.0)
+
+STEP_S = 2e-9             # model time step, a tenth of the fastest notch edge's 10-90% time
+SWEEP_RESET_US = 9.0      # RST_N in the rf_decode frame: PD release at 2 us plus a typical 7 us wake
+
+
+class ModelError(Exception):
+    """A parameter or table that the model cannot use."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameters:
+    values: dict            # name -> value in the unit of RANGES
+    levels: tuple           # ((rf_peak_v, env_v, filt_v), ...) under steady carrier, rf ascending
+    front: tuple            # ((pin_dbm, rf_peak_v), ...) at the demodulator pin, power ascending
+
+
+def check(params):
+    """Refuse a parameter set with a missing value, a value out of its range or a bad table."""
+    for name, (unit, low, high) in RANGES.items():
+        if name not in params.values:
+            raise ModelError(f"parameter {name} ({unit}) is missing")
+        value = params.values[name]
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ModelError(f"parameter {name} is not a number: {value!r}")
+        if not low <= value <= high:
+            raise ModelError(f"parameter {name} = {value:g} {unit} is outside {low:g} to {high:g} {unit}; is its unit right?")
+    extra = set(params.values) - set(RANGES)
+    if extra:
+        raise ModelError(f"unknown parameters: {', '.join(sorted(extra))}")
+    if len(params.levels) < 3:
+        raise ModelError("the level table needs at least three carrier levels")
+    rf = [row[0] for row in params.levels]
+    if any(b <= a for a, b in zip(rf, rf[1:])):
+        raise ModelError("the level table's RF peaks must rise")
+    for row in params.levels:
+        if not all(LEVEL_RANGE[0] <= value <= LEVEL_RANGE[1] for value in row):
+            raise ModelError(f"level row {row} is outside {LEVEL_RANGE[0]} to {LEVEL_RANGE[1]} V")
+    if len(params.front) < 2:
+        raise ModelError("the front table needs at least two input powers")
+    powers = [row[0] for row in params.front]
+    if any(b <= a for a, b in zip(powers, powers[1:])):
+        raise ModelError("the front table's powers must rise")
+    for power, rf_peak in params.front:
+        if not POWER_RANGE[0] <= power <= POWER_RANGE[1] or not 0.0 < rf_peak <= LEVEL_RANGE[1]:
+            raise ModelError(f"front row ({power}, {rf_peak}) is outside its range")
+    return params
+
+
+# EQUATIONS
+
+def rf_at_pin(params, pin_dbm):
+    """RF peak at the demodulator's pin for a source power, from the front table; below its lowest
+    power the pin follows the source linearly, as the multiplier's diodes no longer conduct."""
+    powers = np.array([row[0] for row in params.front])
+    peaks = np.array([row[1] for row in params.front])
+    pin_dbm = np.asarray(pin_dbm, dtype=float)
+    inside = np.interp(pin_dbm, powers, 20 * np.log10(peaks))
+    below = 20 * np.log10(peaks[0]) + (pin_dbm - powers[0])
+    return 10 ** (np.where(pin_dbm < powers[0], below, inside) / 20)
+
+
+def steady_levels(params, rf_peak):
+    """ENV and FILT under a steady carrier of rf_peak, interpolated in the level table."""
+    table = np.array(params.levels)
+    rf_peak = np.asarray(rf_peak, dtype=float)
+    env = np.interp(rf_peak, table[:, 0], table[:, 1])
+    filt = np.interp(rf_peak, table[:, 0], table[:, 2])
+    return env, filt
+
+
+def lag(target, tau_fall, tau_rise, dt, start=None):
+    """First-order lag with separate time constants for falling and rising targets (exact per step)."""
+    out = np.empty_like(target)
+    value = target[0] if start is None else start
+    keep_fall, keep_rise = math.exp(-dt / tau_fall), math.exp(-dt / tau_rise)
+    for index, goal in enumerate(target):
+        keep = keep_fall if goal < value else keep_rise
+        value = goal + (value - goal) * keep
+        out[index] = value
+    return out
+
+
+def peak_hold(level, tau_attack, tau_decay, dt, start=0.0):
+    """Charges towards level with tau_attack while below it and decays towards it with tau_decay."""
+    out = np.empty_like(level)
+    value = start
+    keep_attack, keep_decay = math.exp(-dt / tau_attack), math.exp(-dt / tau_decay)
+    for index, now in enumerate(level):
+        value = now + (value - now) * (keep_attack if now > value else keep_decay)
+        out[index] = value
+    return out
+
+
+def averaging_node(div2, ptap, precharge, tau_avg, tau_track, dt):
+    """AVG: towards ptap with tau_track while the precharge is on, towards div2 with tau_avg after."""
+    out = np.empty_like(div2)
+    value = ptap[0]
+    keep_avg, keep_track = math.exp(-dt / tau_avg), math.exp(-dt / tau_track)
+    for index in range(len(div2)):
+        if precharge[index]:
+            value = ptap[index] + (value - ptap[index]) * keep_track
+        else:
+            value = div2[index] + (value - div2[index]) * keep_avg
+        out[index] = value
+    return out
+
+
+def comparator(difference, hysteresis, delay, dt, start_high=True):
+    """Notch flag of a comparator with a window: 1 once difference < -h/2, 0 once > +h/2, after delay."""
+    decision = np.empty(len(difference), dtype=bool)
+    state = not start_high
+    half = hysteresis / 2
+    for index, value in enumerate(difference):
+        if state and value > half:
+            state = False
+        elif not state and value < -half:
+            state = True
+        decision[index] = state
+    shift = int(round(delay / dt))
+    if shift <= 0:
+        return decision
+    return np.concatenate([np.full(shift, decision[0]), decision[:-shift]])
+
+
+# FRAME
+
+def envelope(frame, time_us, edge_us=EDGE_US):
+    """The source's notch depth (0 = carrier, 1 = full notch) at each time of the frame."""
+    points = np.array(notch_points(frame, edge_us=edge_us))
+    return np.interp(time_us, points[:, 0], points[:, 1])
+
+
+def run_frame(params, frame, reset_us, depth, rf_peak=None, pin_dbm=None, edge_us=EDGE_US):
+    """DOUT of the model over a frame, as the table that the transistor benches write.
+
+    With rf_peak the pin's carrier is rf_peak x (1 - depth x notch), as in the demodulator-alone
+    benches; with pin_dbm the source is, and the front table maps it to the pin (compression).
+    """
+    values = params.values
+    dt = STEP_S
+    time_us = np.arange(0.0, frame.stop_us + 1e-9, dt * 1e6)
+    notch = envelope(frame, time_us, edge_us)
+    share = np.clip(1.0 - depth * notch, 0.0, 1.0)
+    if rf_peak is not None:
+        rf = rf_peak * share
+    else:
+        with np.errstate(divide="ignore"):
+            rf = np.where(share > 0, rf_at_pin(params, pin_dbm + 20 * np.log10(np.maximum(share, 1e-12))), 0.0)
+    env_static, filt_static = steady_levels(params, rf)
+    filt = lag(filt_static, values["tau_fall_s"], values["tau_rise_s"], dt)
+    env = lag(env_static, values["tau_fall_s"], values["tau_rise_s"], dt)
+    peak = peak_hold(values["peak_ratio"] * env, values["tau_attack_s"], values["tau_peak_s"], dt)
+    ptap = values["tap_ratio"] * peak
+    div2 = values["div2_ratio"] * filt_static
+    reset = time_us < reset_us
+    precharge = time_us < reset_us + values["t_precharge_s"] * 1e6
+    avg = averaging_node(div2, ptap, precharge, values["tau_avg_s"], values["tau_track_s"], dt)
+    flag = comparator(filt - avg - values["offset_v"], values["hysteresis_v"], values["delay_s"], dt)
+    vldo = values["vldo_v"]
+    dout = np.where(reset | ~flag, vldo, 0.0)
+    table = {"time": time_us, "notch": notch, "dout": dout, "rst_n": np.where(reset, 0.0, vldo),
+             "vldo": np.full(len(time_us), vldo)}
+    waves = {"filt": filt, "avg": avg, "ptap": ptap}
+    return table, waves
+
+
+def judged_frame(name):
+    """A frame for the model: the transistor benches' own, without the wake figures."""
+    return dataclasses.replace(FRAMES[name], wake_figures=False)
+
+
+def pulse_widths(frame, table):
+    """Width of the DOUT pulse that answers each sent pulse (None where none does), after RST_N."""
+    time, dout, rst = table["time"], table["dout"], table["rst_n"]
+    logic = 0.5 * float(np.mean(table["vldo"]))
+    up = measure.crossings(time, rst, logic, rising=True)
+    start = up[-1] if len(up) else time[0]
+    matched, extra = measure.match_pulses(frame.pulses(), measure.low_intervals(time, dout, logic, start=start))
+    return [(pulse, None if found is None else found[1] - found[0]) for pulse, found, _ in matched], extra
+
+
+def agreement(frame, model_table, transistor_table):
+    """Largest difference in low-pulse width, pulse by pulse; a pulse that one side misses counts its width."""
+    model, _ = pulse_widths(frame, model_table)
+    transistors, _ = pulse_widths(frame, transistor_table)
+    worst = 0.0
+    for (pulse, a), (_, b) in zip(model, transistors):
+        if a is None and b is None:
+            continue
+        difference = pulse.width_us if a is None or b is None else abs(a - b)
+        worst = max(worst, difference)
+    return worst
+
+
+def sweep(params, powers, depths, edge_10_90_us=0.2, frame_name="rf_decode", reset_us=SWEEP_RESET_US):
+    """bit_errors and pw_error_us at every power and depth, with the first and last pulse's errors."""
+    frame = judged_frame(frame_name)
+    rows = []
+    for depth in depths:
+        for power in powers:
+            table, _ = run_frame(params, frame, reset_us, depth, pin_dbm=power, edge_us=edge_length(edge_10_90_us))
+            figures, _ = measure.measure(frame, table)
+            widths, _ = pulse_widths(frame, table)
+            first, last = widths[0], widths[-1]
+            rows.append({"pin_dbm": float(power), "depth": float(depth), "edge_us": float(edge_10_90_us), "bit_errors": int(figures["bit_errors"]),
+                         "pw_error_us": float(figures["pw_error_us"]),
+                         "first_error_us": first[0].width_us if first[1] is None else abs(first[1] - first[0].width_us),
+                         "last_error_us": last[0].width_us if last[1] is None else abs(last[1] - last[0].width_us)})
+    return rows
