@@ -230,6 +230,29 @@ Demodulator
   gives 0.105 and 0.096 us, and rf_decode at fast and -6 dBm 0.140 us. The drawn cell keeps its
   outline (59,306 um2): XRt sits above XCpk and XCt above XCavg.
 
+Model
+-----
+
+- **Model pulses 0.07 to 0.14 us narrower than the transistors' (partly fixed).** The first cut took
+  the peak hold's tap from the front run's staircase, whose 1.5 us steps end before the peak hold has
+  charged, held the peak at the envelope's maximum at once, and read the carrier levels 1 us after the
+  demodulator's run started, before ENV had settled. On the demodulator-alone frame the transistors'
+  ptap kept rising from 0.129 V at 4.5 us to 0.164 V at 30 us while the model's stayed at 0.145 V, so
+  the model's threshold sat low and its pulses came out narrower: agreement 0.094, 0.121 and 0.139 us
+  at tt, slow and fast. The tap now comes from the divider with the carrier off (rc run), the peak
+  hold charges with an attack time and level fitted to three samples 2 us apart while it fills from
+  empty (edges run), and the carrier levels are read after 5 us. ``make sweep`` then gave 0.056, 0.047
+  and 0.123 us. At fast the model still closes the precharge window sharply where pre crosses 0.6 V,
+  while the lv switch, with its lower threshold there, turns off gradually and later; data-1 comes out
+  0.12 us narrower in the model. model_agreement stays listed at fast.
+- **A pulse that both sides missed counted as agreement.** The first cut of the agreement skipped a
+  sent pulse that neither the model nor the transistors answered, so two frames that both failed to
+  decode would have agreed. Such a pulse now counts its full width (test case).
+- **The model's fault check did not finish.** ``signoff run --only faults`` first re-runs the macro's
+  whole clean specification as its reference and stopped after its 60 minutes, so the comparator-pair
+  patch (XM2 at 0.3 um, a slipped decimal point) was not checked and is out of the configuration;
+  fault_model stays listed.
+
 Benches
 -------
 

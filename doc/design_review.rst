@@ -259,7 +259,8 @@ run.
      - high
      - Found by the model: at the top of the span the multiplier and clamp hold RF at the pin, so an
        80% notch at the source is only about 30% deep at the pin at +10 dBm. AVG, at 0.2 of the held
-       peak, then sits at FILT's notch level, and pulses are lost from about +6 dBm up at tt and fast.
+       peak, then sits near FILT's notch level. In the recorded sweep 80% notches are lost from +5 dBm
+       up at fast, and at tt and slow only past +10 dBm (from +11 and +13 dBm).
      - None in the design yet. The threshold would have to sit nearer FILT's carrier level (about
        0.85 of it) for both depths, which moves every pulse's crossing; it is listed as unmet.
      - model_decode and model_pulse (listed in signoff/pending with their figures)

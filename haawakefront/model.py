@@ -52,6 +52,15 @@ class Parameters:
     front: tuple            # ((pin_dbm, rf_peak_v), ...) at the demodulator pin, power ascending
 
 
+def check_table(table, least, name, column):
+    """A table needs least rows, and its first column must rise."""
+    if len(table) < least:
+        raise ModelError(f"the {name} needs at least {least} rows")
+    first = [row[0] for row in table]
+    if any(b <= a for a, b in zip(first, first[1:])):
+        raise ModelError(f"the {name}'s {column} must rise")
+
+
 def check(params):
     """Refuse a parameter set with a missing value, a value out of its range or a bad table."""
     for name, (unit, low, high) in RANGES.items():
@@ -65,19 +74,11 @@ def check(params):
     extra = set(params.values) - set(RANGES)
     if extra:
         raise ModelError(f"unknown parameters: {', '.join(sorted(extra))}")
-    if len(params.levels) < 3:
-        raise ModelError("the level table needs at least three carrier levels")
-    rf = [row[0] for row in params.levels]
-    if any(b <= a for a, b in zip(rf, rf[1:])):
-        raise ModelError("the level table's RF peaks must rise")
+    check_table(params.levels, 3, "level table", "RF peaks")
     for row in params.levels:
         if not all(LEVEL_RANGE[0] <= value <= LEVEL_RANGE[1] for value in row):
             raise ModelError(f"level row {row} is outside {LEVEL_RANGE[0]} to {LEVEL_RANGE[1]} V")
-    if len(params.front) < 2:
-        raise ModelError("the front table needs at least two input powers")
-    powers = [row[0] for row in params.front]
-    if any(b <= a for a, b in zip(powers, powers[1:])):
-        raise ModelError("the front table's powers must rise")
+    check_table(params.front, 2, "front table", "powers")
     for power, rf_peak in params.front:
         if not POWER_RANGE[0] <= power <= POWER_RANGE[1] or not 0.0 < rf_peak <= LEVEL_RANGE[1]:
             raise ModelError(f"front row ({power}, {rf_peak}) is outside its range")
@@ -223,8 +224,8 @@ def agreement(frame, model_table, transistor_table):
     transistors, _ = pulse_widths(frame, transistor_table)
     worst = 0.0
     for (pulse, a), (_, b) in zip(model, transistors):
-        if a is None and b is None:
-            continue
+        # A pulse that either side misses counts its width, even when both miss it, so that a frame
+        # that neither decodes cannot agree.
         difference = pulse.width_us if a is None or b is None else abs(a - b)
         worst = max(worst, difference)
     return worst

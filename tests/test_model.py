@@ -130,3 +130,11 @@ def test_short_block_output_fails_clearly():
 def test_edge_lag_fit_returns_the_time_constant_it_was_made_with():
     lag = model_bench.edge_lag(50e-9, 50e-9, falling=True)
     assert model_bench.fit_tau(lag, falling=True) == pytest.approx(50e-9, rel=1e-3)
+
+
+def test_a_pulse_that_both_sides_miss_does_not_agree():
+    p = params()
+    frame = model.judged_frame("demod_alone")
+    table, _ = model.run_frame(p, frame, 5.0, 0.8, rf_peak=1.25)
+    silent = dict(table, dout=np.full(len(table["time"]), p.values["vldo_v"]))
+    assert model.agreement(frame, silent, silent) == pytest.approx(12.5)
