@@ -44,6 +44,9 @@ Xmpass vldo pg vrect vrect sg13_hv_pmos w=50u l=0.5u ng=10 ad=17p as=17p pd=101u
 Xspg pg pdb vrect vrect sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; pulls the pass gate to VRECT in power-down, carries only leakage when on
 Xsv1 v1 pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds the amplifier output low in power-down
 Xsd d pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; empties the integrator capacitor in power-down
+* Under a carrier the demodulator's doubler still draws from VLDO in power-down, and with nothing
+* sourcing VLDO it pulled VLDO to about -0.3 V and its wells towards forward bias. xsvl holds it at VSS.
+Xsvl vldo pd vss vss sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; a few mV at the doubler's 3 uA with PD at 1.5 V
 
 Cw_v1 v1 vss 5f
 Cw_d d vss 3f
