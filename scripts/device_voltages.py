@@ -22,6 +22,13 @@ FIGURES = [f"{kind}_{pair}_max_v" for kind in ("hv", "lv") for pair, _, _ in PAI
 FIGURES += ["hv_short_max_v", "well_min_v", "isolated_well_forward_v", "isolated_junction_forward_v"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
+# A deck that changes state part-way is judged in each state apart, split where its parameter says
+STATES = {"device_carrier": ("t_release", "power-down", "running")}
+
+# A deck that claims the running macro must show it running, VLDO within 5% of 1.1 V and RST_N high,
+# at the time its parameter names
+RUNNING = {"device_carrier": "t_notch"}
+
 
 def statements(text):
     lines = []
@@ -51,8 +58,8 @@ def subcircuits(text):
     return found
 
 
-def length(text):
-    """Gate length in metres from a netlist value such as 0.45u or 4.5e-07."""
+def netlist_value(text):
+    """A netlist value such as 0.45u or 4.5e-07 in base units."""
     if text[-1] in SCALE:
         return float(text[:-1]) * SCALE[text[-1]]
     return float(text)
@@ -75,7 +82,7 @@ def flatten(cells, name, path, nets, devices):
         if model in MOS:
             isolated = MOS[model][1] == "n" and (mapped[3] in wells or mapped[3] != "0")
             devices.append({"name": f"{path}.{instance}", "model": model, "nodes": mapped, "isolated": isolated,
-                            "length": length(values.get("l", "0"))})
+                            "length": netlist_value(values.get("l", "0"))})
         elif model == "isolbox":
             devices.append({"name": f"{path}.{instance}", "model": model, "nodes": mapped})
         elif model in cells:
@@ -95,23 +102,68 @@ def probe(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def control(devices, analysis):
+def deck_time(name, body, parameter):
+    found = re.search(rf"^\.param .*\b{parameter}=(\S+)", body, flags=re.MULTILINE)
+    if not found:
+        raise SystemExit(f"device_voltages: {name} sets no {parameter}")
+    return netlist_value(found.group(1))
+
+
+def running_time(name, body):
+    """The time at which a deck must show the macro running, or None."""
+    return deck_time(name, body, RUNNING[name]) if name in RUNNING else None
+
+
+def windows(name, body):
+    """The states of a deck as (name, start, stop) in seconds, None for an open end."""
+    if name not in STATES:
+        return [("whole", None, None)]
+    parameter, before, after = STATES[name]
+    split = deck_time(name, body, parameter)
+    return [(before, None, split), (after, split, None)]
+
+
+def check_running(name, output):
+    found = re.search(r"^running (\S+) (\S+)$", output, flags=re.MULTILINE)
+    if not found:
+        raise SystemExit(f"device_voltages: {name} printed no running check")
+    try:
+        vldo, rst_n = (float(word) for word in found.groups())
+    except ValueError:
+        raise SystemExit(f"device_voltages: {name} printed a garbled running check: {found.group(0)}")
+    if abs(vldo - 1.1) > 0.055 or rst_n < 0.9 * vldo:
+        raise SystemExit(f"device_voltages: the macro is not running in {name} (VLDO {vldo:.3f} V, RST_N {rst_n:.3f} V)")
+
+
+def control(devices, analysis, states, running=None):
     nodes = sorted({node for device in devices for node in device["nodes"] if node != "0"})
     lines = [".control", "set num_threads=1", "save " + " ".join(probe(node) for node in nodes), analysis.replace(".tran", "tran", 1)]
-    for index, device in enumerate(devices):
-        if device["model"] == "isolbox":
-            isolated, ring, substrate = (probe(node) for node in device["nodes"])
-            lines.append(f"let a = vecmax({isolated} - {ring})")
-            lines.append(f"let b = vecmin({ring} - {substrate})")
-            lines.append(f'echo "isolbox {index} $&a $&b"')
-            continue
-        drain, gate, source, bulk = (probe(node) for node in device["nodes"])
-        for pair, first, second in PAIRS:
-            ends = (drain, gate, source)
-            lines.append(f"let {pair} = vecmax(abs({ends[first]} - {ends[second]}))")
-        for node, name in ((drain, "dmin"), (source, "smin"), (bulk, "bmin")):
-            lines.append(f"let {name} = vecmin({node})")
-        lines.append(f'echo "mos {index} $&gs $&gd $&ds $&dmin $&smin $&bmin"')
+    if running is not None:
+        lines.append(f"meas tran vldo_running find v(vldo) at={running:g}")
+        lines.append(f"meas tran rst_n_running find v(rst_n) at={running:g}")
+        lines.append('echo "running $&vldo_running $&rst_n_running"')
+    for state, (_, start, stop) in enumerate(states):
+        # Outside its window a maximum sees zero and a minimum sees 1 kV
+        bounds = [f"(time ge {start:g})" if start is not None else "", f"(time lt {stop:g})" if stop is not None else ""]
+        bounds = [bound for bound in bounds if bound]
+        high, low = "", ""
+        if bounds:
+            lines.append("let inside = " + " and ".join(bounds))
+            high, low = "*inside", " + 1e3*(1 - inside)"
+        for index, device in enumerate(devices):
+            if device["model"] == "isolbox":
+                isolated, ring, substrate = (probe(node) for node in device["nodes"])
+                lines.append(f"let a = -vecmin({ring} - {isolated}{low})")
+                lines.append(f"let b = vecmin({ring} - {substrate}{low})")
+                lines.append(f'echo "isolbox {index} {state} $&a $&b"')
+                continue
+            drain, gate, source, bulk = (probe(node) for node in device["nodes"])
+            for pair, first, second in PAIRS:
+                ends = (drain, gate, source)
+                lines.append(f"let {pair} = vecmax(abs({ends[first]} - {ends[second]}){high})")
+            for node, name in ((drain, "dmin"), (source, "smin"), (bulk, "bmin")):
+                lines.append(f"let {name} = vecmin({node}{low})")
+            lines.append(f'echo "mos {index} {state} $&gs $&gd $&ds $&dmin $&smin $&bmin"')
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -119,24 +171,32 @@ def control(devices, analysis):
 def deck_text(name, header, netlist, devices):
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     analysis = re.search(r"^\.tran .*$", body, flags=re.MULTILINE).group(0)
+    states, running = windows(name, body), running_time(name, body)
     body = body.replace(analysis, "").replace(".end\n", "")
-    return f"{name}\n{header}\n.include {netlist}\n{body}\n{control(devices, analysis)}\n.end\n"
+    return f"{name}\n{header}\n.include {netlist}\n{body}\n{control(devices, analysis, states, running)}\n.end\n", states
 
 
 def run(name, header, netlist, devices, folder):
+    """Rows of every device in each state of one deck, keyed by the deck and state."""
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(name, header, netlist, devices))
+    text, states = deck_text(name, header, netlist, devices)
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            timeout=1200, env={**os.environ, "ROOT": str(ROOT)})
+                            timeout=1800, env={**os.environ, "ROOT": str(ROOT)})
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"device_voltages: ngspice failed on {deck.name} (exit {result.returncode})")
-    rows = {}
-    for kind, index, *values in re.findall(r"^(mos|isolbox) (\d+) (.*)$", result.stdout, flags=re.MULTILINE):
-        rows[int(index)] = [float(value) for value in values[0].split()]
-    if len(rows) != len(devices):
-        raise SystemExit(f"device_voltages: {deck.name} printed {len(rows)} of {len(devices)} devices")
-    return rows
+    if name in RUNNING:
+        check_running(name, result.stdout)
+    rows = {state: {} for state in range(len(states))}
+    for kind, index, state, values in re.findall(r"^(mos|isolbox) (\d+) (\d+) (.*)$", result.stdout, flags=re.MULTILINE):
+        rows[int(state)][int(index)] = [float(number) for number in values.split()]
+    found = {}
+    for state, (label, _, _) in enumerate(states):
+        if len(rows[state]) != len(devices):
+            raise SystemExit(f"device_voltages: {deck.name} printed {len(rows[state])} of {len(devices)} devices in {label}")
+        found[name if len(states) == 1 else f"{name} ({label})"] = rows[state]
+    return found
 
 
 def worst(devices, results):
@@ -190,7 +250,7 @@ def main():
     results = {}
     for name in DECKS:
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        results[name] = run(name, header, netlist, devices, folder)
+        results.update(run(name, header, netlist, devices, folder))
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         print(f"# {name}: {len(devices)} devices, {cpu / 60:.1f} CPU minutes")

@@ -1,6 +1,8 @@
 import importlib.util
 import pathlib
 
+import pytest
+
 SPEC = importlib.util.spec_from_file_location(
     "device_voltages", pathlib.Path(__file__).parent.parent / "scripts" / "device_voltages.py")
 device_voltages = importlib.util.module_from_spec(SPEC)
@@ -89,5 +91,51 @@ def test_substrate_diffusion_sets_the_lowest_well_voltage():
 
 
 def test_lengths_read_with_and_without_a_suffix():
-    assert device_voltages.length("0.45u") == 0.45e-6
-    assert device_voltages.length("4.5e-07") == 4.5e-07
+    assert device_voltages.netlist_value("0.45u") == 0.45e-6
+    assert device_voltages.netlist_value("4.5e-07") == 4.5e-07
+
+
+def test_running_deck_is_checked_at_its_notch():
+    body = ".param pin_dbm=10 rail0=2.6 t_notch=1.5u\n.tran 5n 3.5u 0 65p\n"
+    assert device_voltages.running_time("device_carrier", body) == 1.5e-6
+    assert device_voltages.running_time("device_pdcarrier", body) is None
+    text = device_voltages.control(flat("tub", ["vldo", "ac", "0"]), ".tran 5n 3.5u 0 65p", [("whole", None, None)], 1.5e-6)
+    assert "meas tran vldo_running find v(vldo) at=1.5e-06" in text
+    with pytest.raises(SystemExit, match="t_notch"):
+        device_voltages.running_time("device_carrier", ".param pin_dbm=10 rail0=2.6\n")
+
+
+def test_running_check_passes_only_a_regulating_macro():
+    device_voltages.check_running("deck", "running 1.098 1.097\n")
+    for output in ("running 0.98 0.97\n", "running 1.1 0.02\n", "running 1.1\n", "running 1.1 nan_text\n", ""):
+        with pytest.raises(SystemExit):
+            device_voltages.check_running("deck", output)
+
+
+def test_carrier_deck_splits_at_power_down_release():
+    body = ".param pin_dbm=10 rail0=2.2 t_release=2u t_notch=13u\n.tran 5n 15u 0 100p uic\n"
+    assert device_voltages.windows("device_carrier", body) == [("power-down", None, 2e-6), ("running", 2e-6, None)]
+    assert device_voltages.windows("device_release", body) == [("whole", None, None)]
+    with pytest.raises(SystemExit, match="t_release"):
+        device_voltages.windows("device_carrier", ".param pin_dbm=10 t_notch=13u\n")
+
+
+def test_each_state_is_measured_inside_its_window_only():
+    devices = flat("tub", ["vldo", "ac", "0"])
+    text = device_voltages.control(devices, ".tran 5n 15u 0 100p uic", [("power-down", None, 2e-6), ("running", 2e-6, None)])
+    assert "let inside = (time lt 2e-06)" in text
+    assert "let inside = (time ge 2e-06)" in text
+    assert 'echo "mos 0 1 $&gs' in text
+    assert "vecmin(v(ac) + 1e3*(1 - inside))" in text
+    assert "vecmax(abs(v(vldo) - v(ac))*inside)" in text
+
+
+def test_worst_state_wins_in_either_order():
+    devices = flat("tub", ["vldo", "ac", "0"])
+    low = {index: [0.4, 0.4, 0.4, -0.1, 0.0, 0.0] for index in range(len(devices))}
+    high = {index: [1.4, 0.4, 0.4, -0.25, 0.0, 0.0] for index in range(len(devices))}
+    for order in ((("deck (power-down)", low), ("deck (running)", high)),
+                  (("deck (running)", high), ("deck (power-down)", low))):
+        figures = device_voltages.worst(devices, dict(order))
+        assert figures["lv_gs_max_v"] == (1.4, "xtop.xm2 in deck (running)")
+        assert figures["well_min_v"][0] == -0.25
