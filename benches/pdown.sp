@@ -13,19 +13,33 @@ Xbaseband vldo 0 baseband_load
 Xrst_load rst_n vldo 0 logic_load
 Xdout_load dout vldo 0 logic_load
 
+* CLAMP ALONE
+* The clamp's share of the rail current, from a second instance on its own source
+Vclamp clamp_rail 0 {vdd}
+Xclamp_alone clamp_rail 0 clamp
+
 * CONVERGENCE
 * The isolbox junction of the multiplier's first diode stops the operating point with PD high at 0 C.
 * 1 Tohm from every node to ground lets it converge; on the 1.8 V rail it adds at most a few pA a node.
 .option rshunt=1e12
+* The operating point still failed at ss MOS, bcs passives and 27 C (NaN on every node) with the default
+* solver, and with KLU at reltol 1e-4. KLU at reltol 1e-3 converges at every corner and crossing at 0, 27
+* and 70 C, and agrees with reltol 1e-4 to 0.1% wherever that converges. On its own it found a false
+* solution with the rail at 0 V and 180 mA in one mismatch sample, so the rail is also given a nodeset.
+.option klu reltol=1e-3
+.nodeset v(vrect)={vdd}
 
 * Currents come from a transient, because a failed operating point falls back to one silently
 .control
-save i(Vrail) v(vldo)
+save i(Vrail) i(Vclamp) v(vldo)
 tran 10n 20u
 meas tran irail avg i(Vrail) from=10u to=20u
+meas tran iclamp avg i(Vclamp) from=10u to=20u
 meas tran vldo_end find v(vldo) at=20u
 let ipd_na = -irail*1e9
+let clamp_na = -iclamp*1e9
 echo "ipd_na = $&ipd_na"
+echo "clamp_na = $&clamp_na"
 echo "vldo_pd_v = $&vldo_end"
 .endc
 .end
