@@ -3,10 +3,10 @@ Crossings
 
 The configured corners tie slow process to cold and a 1.5 V rail, and fast process to hot and a
 3.0 V rail, with the passives moving with the MOS. The supply blocks must also hold where these
-cross. We run the shortest bench of each supply block, and the comparator bench, at four crossings.
-Every run is ``signoff sim`` on the schematics (``--schematic --samples 0``), on a copy of the
-sign-off configuration that adds the two passive corners. ``make crossings``
-repeats all of them and writes this page.
+cross. We run the shortest bench of each supply block, the clamp's own bench and the comparator
+bench at four crossings. Every run is ``signoff sim`` on the schematics (``--schematic``), on a copy
+of the sign-off configuration that adds the two passive corners. ``make crossings`` repeats all of
+them and writes this page.
 
 .. list-table::
    :header-rows: 1
@@ -31,49 +31,80 @@ Results
 -------
 
 A row is judged at the crossing's rail and temperature, which may differ from the row's own.
-pdown is run at its row's 1.8 V rail as well. The CPU time is that of the whole ``signoff sim``
-run on one core.
+pdown is run at its row's 1.8 V rail as well. Where passives cross the MOS, pdown at 1.8 V and the
+clamp's bench are also run at 0 and 70 C.
+clamp_na is the current of a second clamp instance on its own 1.8 V source. The CPU time is that of
+the whole ``signoff sim`` run on one core.
 
-==========  ====================  =======================================================================================  ==============================  =====
-Bench       Crossing              Figures                                                                                  Rows                            CPU s
-==========  ====================  =======================================================================================  ==============================  =====
-startup     slow_cold_3v0         t_start_us 2.286, t_start_hi_us 2.286, t_ldo_hi_us 8.573, t_por_hi_us 9.325, rst_back 1  reference_startup met           35
-startup     fast_hot_1v5          t_start_us 4.279, t_start_hi_us 3.947, t_ldo_hi_us 2.925, t_por_hi_us 4.166, rst_back 1  reference_startup met           31
-startup     rc_wcs_mos_ff         t_start_us 2.04, t_start_hi_us 2.04, t_ldo_hi_us 8.37, t_por_hi_us 8.346, rst_back 1     reference_startup met           31
-startup     rc_bcs_mos_ss         t_start_us 2.633, t_start_hi_us 2.231, t_ldo_hi_us 2.231, t_por_hi_us 4.473, rst_back 1  reference_startup met           24
-ldo_dc      slow_cold_3v0         vldo_dev_pct 0.1699, vref_v 0.4694                                                       no row                          4
-ldo_dc      fast_hot_1v5          vldo_dev_pct 0.9868, vref_v 0.4648                                                       no row                          4
-ldo_dc      rc_wcs_mos_ff         vldo_dev_pct 1.408, vref_v 0.4635                                                        no row                          4
-ldo_dc      rc_bcs_mos_ss         vldo_dev_pct 1.637, vref_v 0.4772                                                        no row                          3
-ldo_loop    slow_cold_3v0         phase_margin_deg 46.55, ugf_khz 312.1, load_step_mv 11.53, rail_step_mv 10.31            ldo_stability met               20
-ldo_loop    fast_hot_1v5          phase_margin_deg 63.07, ugf_khz 243.5, load_step_mv 10.91, rail_step_mv 12.3             ldo_stability met               20
-ldo_loop    rc_wcs_mos_ff         phase_margin_deg 53.01, ugf_khz 283.4, load_step_mv 11.95, rail_step_mv 11.23            ldo_stability met               18
-ldo_loop    rc_bcs_mos_ss         phase_margin_deg 61.93, ugf_khz 269.3, load_step_mv 10.54, rail_step_mv 12.5             ldo_stability met               16
-pdown       slow_cold_3v0         ipd_na 1.731e+06, vldo_pd_v 0.0001678                                                    powerdown_current missed        11
-pdown       fast_hot_1v5          ipd_na 20.07, vldo_pd_v 2.997e-05                                                        powerdown_current met           6
-pdown       rc_wcs_mos_ff         ipd_na 3771, vldo_pd_v 8.083e-05                                                         powerdown_current missed        12
-pdown       rc_bcs_mos_ss         ipd_na 28.8, vldo_pd_v 0.000107                                                          powerdown_current met           9
-quiescent   slow_cold_3v0         iq_ua -72.4, vldo_q_v 1.099, rst_n_q_v 1.099                                             quiescent_current not measured  21
-quiescent   fast_hot_1v5          iq_ua 3.43, vldo_q_v 1.089, rst_n_q_v 1.089                                              quiescent_current met           15
-quiescent   rc_wcs_mos_ff         iq_ua 1.763, vldo_q_v 1.085, rst_n_q_v 1.085                                             quiescent_current met           17
-quiescent   rc_bcs_mos_ss         iq_ua 2.739, vldo_q_v 1.118, rst_n_q_v 1.118                                             quiescent_current met           14
-comparator  slow_cold_3v0         offset_mv 1.786, hysteresis_mv 25.6                                                      no row                          26
-comparator  fast_hot_1v5          offset_mv -1.859, hysteresis_mv 37.13                                                    no row                          23
-comparator  rc_wcs_mos_ff         offset_mv -0.1512, hysteresis_mv 28.2                                                    no row                          25
-comparator  rc_bcs_mos_ss         offset_mv 1.28, hysteresis_mv 31.98                                                      no row                          30
-pdown       slow_cold_3v0, 1.8 V  ipd_na 34.1, vldo_pd_v 0.0001024                                                         powerdown_current met           10
-pdown       fast_hot_1v5, 1.8 V   ipd_na 87.93, vldo_pd_v 3.154e-05                                                        powerdown_current met           6
-pdown       rc_wcs_mos_ff, 1.8 V  ipd_na 183.6, vldo_pd_v 6.276e-05                                                        powerdown_current met           10
-pdown       rc_bcs_mos_ss, 1.8 V  ipd_na 18.52, vldo_pd_v 9.621e-05                                                        powerdown_current met           9
-==========  ====================  =======================================================================================  ==============================  =====
+==========  ==========================  ======================================================================================================================================  ==============================  =====
+Bench       Crossing                    Figures                                                                                                                                 Rows                            CPU s
+==========  ==========================  ======================================================================================================================================  ==============================  =====
+startup     slow_cold_3v0               t_start_us 2.284, t_start_hi_us 2.284, t_ldo_hi_us 8.571, t_por_hi_us 9.316, rst_back 1                                                 reference_startup met           14
+startup     fast_hot_1v5                t_start_us 4.267, t_start_hi_us 3.969, t_ldo_hi_us 3.008, t_por_hi_us 4.157, rst_back 1                                                 reference_startup met           12
+startup     rc_wcs_mos_ff               t_start_us 2.066, t_start_hi_us 2.066, t_ldo_hi_us 8.235, t_por_hi_us 8.329, rst_back 1                                                 reference_startup met           14
+startup     rc_bcs_mos_ss               t_start_us 2.647, t_start_hi_us 2.266, t_ldo_hi_us 2.228, t_por_hi_us 4.458, rst_back 1                                                 reference_startup met           15
+ldo_dc      slow_cold_3v0               vldo_dev_pct 0.1706, vref_v 0.4694                                                                                                      no row                          3
+ldo_dc      fast_hot_1v5                vldo_dev_pct 0.9868, vref_v 0.4648                                                                                                      no row                          3
+ldo_dc      rc_wcs_mos_ff               vldo_dev_pct 1.409, vref_v 0.4635                                                                                                       no row                          3
+ldo_dc      rc_bcs_mos_ss               vldo_dev_pct 1.637, vref_v 0.4772                                                                                                       no row                          2
+ldo_loop    slow_cold_3v0               phase_margin_deg 46.55, ugf_khz 312.1, load_step_mv 11.53, rail_step_mv 10.31                                                           ldo_stability met               9
+ldo_loop    fast_hot_1v5                phase_margin_deg 63.07, ugf_khz 243.5, load_step_mv 10.91, rail_step_mv 12.3                                                            ldo_stability met               9
+ldo_loop    rc_wcs_mos_ff               phase_margin_deg 53.01, ugf_khz 283.4, load_step_mv 11.95, rail_step_mv 11.23                                                           ldo_stability met               11
+ldo_loop    rc_bcs_mos_ss               phase_margin_deg 61.94, ugf_khz 269.3, load_step_mv 10.54, rail_step_mv 12.5                                                            ldo_stability met               9
+pdown       slow_cold_3v0               ipd_na 1.103e+06, clamp_na 1.199e+06, vldo_pd_v 7.298e-11                                                                               powerdown_current missed        4
+pdown       fast_hot_1v5                ipd_na 17.54, clamp_na 16.98, vldo_pd_v 2.769e-07                                                                                       powerdown_current met           5
+pdown       rc_wcs_mos_ff               ipd_na 257.6, clamp_na 257.4, vldo_pd_v 1.251e-08                                                                                       powerdown_current met           5
+pdown       rc_bcs_mos_ss               ipd_na 26.92, clamp_na 26.73, vldo_pd_v 6.892e-10                                                                                       powerdown_current met           6
+quiescent   slow_cold_3v0               iq_ua -94.33, vldo_q_v 1.099, rst_n_q_v 1.099                                                                                           quiescent_current not measured  13
+quiescent   fast_hot_1v5                iq_ua 4.108, vldo_q_v 1.089, rst_n_q_v 1.089                                                                                            quiescent_current met           10
+quiescent   rc_wcs_mos_ff               iq_ua 2.103, vldo_q_v 1.085, rst_n_q_v 1.085                                                                                            quiescent_current met           14
+quiescent   rc_bcs_mos_ss               iq_ua 3.243, vldo_q_v 1.118, rst_n_q_v 1.118                                                                                            quiescent_current met           12
+clamp       slow_cold_3v0               clamp_v05_v 2.898, clamp_v2_v 3.076, clamp_i18_na 11.14, clamp_i20_na 19.22, rail_sag_v 0.2755, rail_peak_v 2.901, ramp_i18_ua 0.139    no row                          44
+clamp       fast_hot_1v5                clamp_v05_v 2.701, clamp_v2_v 2.941, clamp_i18_na 56.75, clamp_i20_na 243.4, rail_sag_v 0.3542, rail_peak_v 2.696, ramp_i18_ua 0.5091   no row                          37
+clamp       rc_wcs_mos_ff               clamp_v05_v 2.499, clamp_v2_v 2.688, clamp_i18_na 31.59, clamp_i20_na 257.3, rail_sag_v 0.2908, rail_peak_v 2.502, ramp_i18_ua 3.317    no row                          32
+clamp       rc_bcs_mos_ss               clamp_v05_v 3.119, clamp_v2_v 3.326, clamp_i18_na 15.65, clamp_i20_na 26.73, rail_sag_v 0.3228, rail_peak_v 3.116, ramp_i18_ua 0.05126  no row                          27
+comparator  slow_cold_3v0               offset_mv 1.329, hysteresis_mv 26.82                                                                                                    no row                          19
+comparator  fast_hot_1v5                offset_mv -2.241, hysteresis_mv 39.2                                                                                                    no row                          15
+comparator  rc_wcs_mos_ff               offset_mv -0.5991, hysteresis_mv 29.57                                                                                                  no row                          18
+comparator  rc_bcs_mos_ss               offset_mv 0.7449, hysteresis_mv 33.78                                                                                                   no row                          19
+pdown       slow_cold_3v0, 1.8 V        ipd_na 11.31, clamp_na 11.14, vldo_pd_v 8.664e-11                                                                                       powerdown_current met           5
+pdown       fast_hot_1v5, 1.8 V         ipd_na 57.37, clamp_na 56.76, vldo_pd_v 2.32e-07                                                                                        powerdown_current met           5
+pdown       rc_wcs_mos_ff, 1.8 V        ipd_na 31.79, clamp_na 31.59, vldo_pd_v 1.101e-08                                                                                       powerdown_current met           4
+pdown       rc_bcs_mos_ss, 1.8 V        ipd_na 15.83, clamp_na 15.65, vldo_pd_v 7.64e-10                                                                                        powerdown_current met           5
+pdown       rc_wcs_mos_ff, 1.8 V, 0 C   ipd_na 21.4, clamp_na 21.22, vldo_pd_v 1.644e-09                                                                                        powerdown_current met           4
+pdown       rc_wcs_mos_ff, 1.8 V, 70 C  ipd_na 145.6, clamp_na 145, vldo_pd_v 2.321e-07                                                                                         powerdown_current met           5
+pdown       rc_bcs_mos_ss, 1.8 V, 0 C   ipd_na 13.69, clamp_na 13.52, vldo_pd_v 8.662e-11                                                                                       powerdown_current met           4
+pdown       rc_bcs_mos_ss, 1.8 V, 70 C  ipd_na 20, clamp_na 19.77, vldo_pd_v 2.886e-08                                                                                          powerdown_current met           4
+clamp       rc_wcs_mos_ff, 0 C          clamp_v05_v 2.511, clamp_v2_v 2.685, clamp_i18_na 21.22, clamp_i20_na 82.18, rail_sag_v 0.2763, rail_peak_v 2.516, ramp_i18_ua 2.479    no row                          37
+clamp       rc_wcs_mos_ff, 70 C         clamp_v05_v 2.473, clamp_v2_v 2.691, clamp_i18_na 145, clamp_i20_na 1592, rail_sag_v 0.3156, rail_peak_v 2.471, ramp_i18_ua 5.638       no row                          29
+clamp       rc_bcs_mos_ss, 0 C          clamp_v05_v 3.106, clamp_v2_v 3.296, clamp_i18_na 13.52, clamp_i20_na 24.28, rail_sag_v 0.3062, rail_peak_v 3.108, ramp_i18_ua 0.04838  no row                          28
+clamp       rc_bcs_mos_ss, 70 C         clamp_v05_v 3.134, clamp_v2_v 3.374, clamp_i18_na 19.77, clamp_i20_na 32.56, rail_sag_v 0.3516, rail_peak_v 3.125, ramp_i18_ua 0.0672   no row                          34
+==========  ==========================  ======================================================================================================================================  ==============================  =====
 
-The 28 runs took 7.6 CPU minutes in all.
+Mismatch
+--------
+
+We run pdown at rc_wcs_mos_ff, 1.8 V and 70 C (30 samples)
+on signoff's fixed seeds (``--samples``). Nominal is the run without mismatch. Each sample draws
+both clamp instances afresh, so only ipd_na is given.
+
+=====  ==========================  ======  =======  =======  =====  =====  ============  ==============  =====
+Bench  Crossing                    Figure  Samples  Nominal  Mean   Sigma  Worst sample  Mean + 3 sigma  CPU s
+=====  ==========================  ======  =======  =======  =====  =====  ============  ==============  =====
+pdown  rc_wcs_mos_ff, 1.8 V, 70 C  ipd_na  30       145.6    145.3  5.982  160.7         163.3           88
+=====  ==========================  ======  =======  =======  =====  =====  ============  ==============  =====
+
+The 41 runs took 10.7 CPU minutes in all.
 
 Reading the results
 -------------------
 
-- The clamp's knee is near 2.5 V, so at a 3.0 V rail it shunts about a milliampere. pdown then reads
-  the clamp, and the quiescent bench subtracts two clamp currents of that size, which leaves no
-  usable figure. The current rows hold at their own rails (1.8 V and 2.0 V).
-- With ff MOS and wcs resistors the clamp's knee falls towards 2 V, so pdown at 2.0 V reads the
-  clamp's onset. The row's own rail is in the table as well.
+- The clamp sinks 0.5 mA near 2.8 V at typical, so at a 3.0 V rail it shunts milliamperes. pdown
+  then reads the clamp, and the quiescent bench subtracts two clamp currents of that size, which
+  leaves no usable figure. The current rows hold at their own rails (1.8 V and 2.0 V).
+- With ff MOS and wcs resistors the knee falls by about 0.4 V, so pdown at 2.0 V reads the clamp's
+  onset. At 1.8 V the clamp leaks most there at 70 C, where the shunt's subthreshold current sets
+  pdown. That case is also run with mismatch.
+- With ss MOS and bcs resistors the knee rises. The clamp bench puts the 0.5 mA point above 3.0 V
+  at rc_bcs_mos_ss, so at +10 dBm the rail would sit above rail_high's limit there. No frame runs
+  at that crossing, because the sign-off corners do not cross passives with the MOS.

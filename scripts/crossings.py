@@ -5,6 +5,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 import sys
 
@@ -18,8 +19,10 @@ BENCHES = {
     "startup": ("t_start_us", "t_start_hi_us", "t_ldo_hi_us", "t_por_hi_us", "rst_back"),
     "ldo_dc": ("vldo_dev_pct", "vref_v"),
     "ldo_loop": ("phase_margin_deg", "ugf_khz", "load_step_mv", "rail_step_mv"),
-    "pdown": ("ipd_na", "vldo_pd_v"),
+    "pdown": ("ipd_na", "clamp_na", "vldo_pd_v"),
     "quiescent": ("iq_ua", "vldo_q_v", "rst_n_q_v"),
+    "clamp": ("clamp_v05_v", "clamp_v2_v", "clamp_i18_na", "clamp_i20_na", "rail_sag_v", "rail_peak_v",
+              "ramp_i18_ua"),
     "comparator": ("offset_mv", "hysteresis_mv"),
 }
 
@@ -34,6 +37,19 @@ CROSSINGS = (
 
 # pdown is also run at its row's own rail, because the clamp conducts well below 3.0 V
 OWN_RAIL = {"pdown": 1.8}
+
+# Where passives cross the MOS, the clamp's knee moves with its resistor, so pdown at its own rail
+# and the clamp's bench are run at both ends of the temperature range as well.
+PASSIVE_CROSSINGS = ("rc_wcs_mos_ff", "rc_bcs_mos_ss")
+TEMPERATURE_ENDS = {"pdown": OWN_RAIL["pdown"], "clamp": None}
+TEMPERATURES = (0, 70)
+
+# The clamp's bench sets its own rails, so it takes the crossing's models and temperature only
+RAIL_FREE = ("clamp",)
+
+# MISMATCH
+# bench, crossing, rail, temperature, samples: pdown where the clamp leaks most, on signoff's fixed seeds
+MISMATCH = (("pdown", "rc_wcs_mos_ff", 1.8, 70, 30),)
 
 # The configured corners never cross passives with MOS, so these two are added to a copy of the
 # configuration under build/.
@@ -59,6 +75,17 @@ hbt = "bcs"
 params = {vldo = 1.1}
 """
 
+READING = """- The clamp sinks 0.5 mA near 2.8 V at typical, so at a 3.0 V rail it shunts milliamperes. pdown
+  then reads the clamp, and the quiescent bench subtracts two clamp currents of that size, which
+  leaves no usable figure. The current rows hold at their own rails (1.8 V and 2.0 V).
+- With ff MOS and wcs resistors the knee falls by about 0.4 V, so pdown at 2.0 V reads the clamp's
+  onset. At 1.8 V the clamp leaks most there at 70 C, where the shunt's subthreshold current sets
+  pdown. That case is also run with mismatch.
+- With ss MOS and bcs resistors the knee rises. The clamp bench puts the 0.5 mA point above 3.0 V
+  at rc_bcs_mos_ss, so at +10 dBm the rail would sit above rail_high's limit there. No frame runs
+  at that crossing, because the sign-off corners do not cross passives with the MOS.
+"""
+
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*:\s*(.*?)(?: at \S+.*)?$")
 
 
@@ -69,22 +96,40 @@ def configuration():
     return path
 
 
-def run(config, bench, crossing, rail=None):
-    name, corner, crossing_rail, temp, _ = crossing
+def run(config, bench, crossing, rail=None, temp=None, samples=0):
+    name, corner, crossing_rail, crossing_temp, _ = crossing
     if rail is None:
         rail = crossing_rail
     else:
         name = f"{name}, {rail} V"
+    if temp is None:
+        temp = crossing_temp
+    else:
+        name = f"{name}, {temp} C"
     out = BUILD / f"{bench}.{name.replace(', ', '.').replace(' ', '')}"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-               "--at", f"vdd={rail}", "--at", f"temp={temp}", "--schematic", "--samples", "0", "-j", "1",
-               "--out", str(out.relative_to(ROOT))]
+    if samples:
+        out = out.with_name(out.name + f".{samples}samples")
+    conditions = ["--at", f"temp={temp}"] if bench in RAIL_FREE else ["--at", f"vdd={rail}", "--at", f"temp={temp}"]
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, *conditions,
+               "--schematic", "--samples", str(samples), "-j", "1", "--out", str(out.relative_to(ROOT))]
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = process.stdout.read()
     _, _, usage = os.wait4(process.pid, 0)
     out.with_suffix(out.suffix + ".log").write_text(text)
-    return {"bench": bench, "crossing": name, "text": text, "cpu_s": usage.ru_utime + usage.ru_stime,
-            "command": " ".join(command[:3] + command[3:9])}
+    result = {"bench": bench, "crossing": name, "text": text, "cpu_s": usage.ru_utime + usage.ru_stime,
+              "command": " ".join(command[:3] + command[3:5 + len(conditions)])}
+    if samples:
+        result["samples"] = sample_values(out, bench)
+    return result
+
+
+def sample_values(out, bench):
+    values = []
+    for log in sorted((out / "spec" / bench).glob("*_sample_*/run.log"),
+                      key=lambda path: int(path.parent.name.rsplit("_", 1)[1])):
+        values.append({key: float(value) for key, value in
+                       re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)})
+    return values
 
 
 def figures(result):
@@ -92,7 +137,9 @@ def figures(result):
     prefix = f"{result['bench']} "
     for line in result["text"].splitlines():
         if line.startswith(prefix) and ": " in line:
-            body = line.split(": ", 1)[1]
+            head, body = line.split(": ", 1)
+            if head.endswith(" mismatch"):
+                continue
             if body.startswith("ngspice"):
                 values["error"] = body.split(",")[0]
             for key, value in re.findall(r"(\w+)=([^,\s]+)", body):
@@ -116,6 +163,15 @@ def number(text):
         return text
 
 
+def grid(header, lines):
+    widths = [max(len(row[i]) for row in lines + [header]) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in lines]
+    text.append(rule)
+    return "\n".join(text)
+
+
 def table(results):
     header = ("Bench", "Crossing", "Figures", "Rows", "CPU s")
     lines = []
@@ -129,27 +185,44 @@ def table(results):
             if missing:
                 shown += (", " if shown else "") + "no " + ", ".join(missing)
         lines.append((result["bench"], result["crossing"], shown, rows(result), f"{result['cpu_s']:.0f}"))
-    widths = [max(len(row[i]) for row in lines + [header]) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in lines]
-    text.append(rule)
-    return "\n".join(text)
+    return grid(header, lines)
 
 
-def document(results):
+def mismatch_table(results):
+    header = ("Bench", "Crossing", "Figure", "Samples", "Nominal", "Mean", "Sigma", "Worst sample",
+              "Mean + 3 sigma", "CPU s")
+    lines = []
+    for result in results:
+        key = BENCHES[result["bench"]][0]
+        drawn = [sample[key] for sample in result["samples"] if key in sample]
+        nominal = figures(result).get(key, "none")
+        if len(drawn) < 2:
+            lines.append((result["bench"], result["crossing"], key, str(len(drawn)), number(nominal),
+                          "", "", "", "", f"{result['cpu_s']:.0f}"))
+            continue
+        mean = statistics.mean(drawn)
+        sigma = statistics.stdev(drawn)
+        lines.append((result["bench"], result["crossing"], key, str(len(drawn)), number(nominal),
+                      number(mean), number(sigma), number(max(drawn)), number(mean + 3 * sigma),
+                      f"{result['cpu_s']:.0f}"))
+    return grid(header, lines)
+
+
+def document(results, spread):
     crossings = "\n".join(f"   * - {name}\n     - {about}\n     - ``--corner {corner} --at vdd={rail} --at temp={temp}``"
                           for name, corner, rail, temp, about in CROSSINGS)
-    cpu = sum(result["cpu_s"] for result in results) / 60
+    cpu = sum(result["cpu_s"] for result in results + spread) / 60
+    sampled = ", ".join(f"{bench} at {name}, {rail} V and {temp} C ({samples} samples)"
+                        for bench, name, rail, temp, samples in MISMATCH)
     return f"""Crossings
 =========
 
 The configured corners tie slow process to cold and a 1.5 V rail, and fast process to hot and a
 3.0 V rail, with the passives moving with the MOS. The supply blocks must also hold where these
-cross. We run the shortest bench of each supply block, and the comparator bench, at four crossings.
-Every run is ``signoff sim`` on the schematics (``--schematic --samples 0``), on a copy of the
-sign-off configuration that adds the two passive corners. ``make crossings``
-repeats all of them and writes this page.
+cross. We run the shortest bench of each supply block, the clamp's own bench and the comparator
+bench at four crossings. Every run is ``signoff sim`` on the schematics (``--schematic``), on a copy
+of the sign-off configuration that adds the two passive corners. ``make crossings`` repeats all of
+them and writes this page.
 
 .. list-table::
    :header-rows: 1
@@ -163,22 +236,28 @@ Results
 -------
 
 A row is judged at the crossing's rail and temperature, which may differ from the row's own.
-pdown is run at its row's 1.8 V rail as well. The CPU time is that of the whole ``signoff sim``
-run on one core.
+pdown is run at its row's 1.8 V rail as well. Where passives cross the MOS, pdown at 1.8 V and the
+clamp's bench are also run at 0 and 70 C.
+clamp_na is the current of a second clamp instance on its own 1.8 V source. The CPU time is that of
+the whole ``signoff sim`` run on one core.
 
 {table(results)}
 
-The {len(results)} runs took {cpu:.1f} CPU minutes in all.
+Mismatch
+--------
+
+We run {sampled}
+on signoff's fixed seeds (``--samples``). Nominal is the run without mismatch. Each sample draws
+both clamp instances afresh, so only ipd_na is given.
+
+{mismatch_table(spread)}
+
+The {len(results) + len(spread)} runs took {cpu:.1f} CPU minutes in all.
 
 Reading the results
 -------------------
 
-- The clamp's knee is near 2.5 V, so at a 3.0 V rail it shunts about a milliampere. pdown then reads
-  the clamp, and the quiescent bench subtracts two clamp currents of that size, which leaves no
-  usable figure. The current rows hold at their own rails (1.8 V and 2.0 V).
-- With ff MOS and wcs resistors the clamp's knee falls towards 2 V, so pdown at 2.0 V reads the
-  clamp's onset. The row's own rail is in the table as well.
-"""
+{READING}"""
 
 
 def main():
@@ -186,13 +265,19 @@ def main():
     parser.add_argument("--cores", type=int, default=2, help="runs at once, one core each")
     cores = parser.parse_args().cores
     config = configuration()
+    by_name = {crossing[0]: crossing for crossing in CROSSINGS}
     jobs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
     jobs += [(bench, crossing, rail) for bench, rail in OWN_RAIL.items() for crossing in CROSSINGS]
+    jobs += [(bench, by_name[name], rail, temp) for bench, rail in TEMPERATURE_ENDS.items()
+             for name in PASSIVE_CROSSINGS for temp in TEMPERATURES]
+    # The mismatch runs are the longest, so they start first
+    sampled = [(bench, by_name[name], rail, temp, samples) for bench, name, rail, temp, samples in MISMATCH]
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as pool:
-        results = list(pool.map(lambda job: run(config, *job), jobs))
-    for result in results:
+        finished = list(pool.map(lambda job: run(config, *job), sampled + jobs))
+    spread, results = finished[:len(sampled)], finished[len(sampled):]
+    for result in finished:
         print(f"{result['bench']} {result['crossing']}: {figures(result)} [{rows(result)}] {result['cpu_s']:.0f} s")
-    DOC.write_text(document(results))
+    DOC.write_text(document(results, spread))
     print(f"wrote {DOC.relative_to(ROOT)}")
     return 0
 
