@@ -64,6 +64,15 @@ Reference, LDO and POR
   inner nodes and 5 fF on the bench inverter's output let every configured corner and crossing run. One
   scratch case (ff MOS, wcs passives, 3.0 V rail) still stops, and its cause was not found.
 
+- **VLDO below ground in power-down under a carrier.** XD1 clamps the doubler's ac node to VLDO, so
+  under a strong carrier the doubler keeps drawing its charge from VLDO in power-down, when nothing
+  sources VLDO. In a whole-macro run at tt and +10 dBm with PD high, VLDO sank through the 100 pF load
+  towards -0.3 V, and every n-well on VLDO came to the forward-bias limit. No bench had run power-down
+  with a carrier. The LDO now has xsvl, an hv NMOS gated by PD, from VLDO to VSS. In the device bench's
+  power-down state VLDO stays within 7 mV of VSS at slow and fast (device_voltages, signoff sim). At
+  fast the start-up bench then stopped with a timestep too small as RST_N rose on the slow rail ramp
+  (w = 1 and 2 um failed, 4 um ran). With the LDO loop's new PI values it runs at every corner.
+
 Reference under lv/hv and n/p skew
 ----------------------------------
 
@@ -380,3 +389,12 @@ Benches
   multiplier's first device), so pdown and quiescent printed no figure. Both decks now add 1 Tohm from
   every node to ground (rshunt), which lets the operating point converge and adds at most a few pA a
   node; powerdown_current reads 11 to 88 nA over the corners and quiescent_current 2.29 uA.
+- **Device voltages read before the blocks regulated.** The device bench's carrier case started with
+  VLDO and the reference empty and ran 3 us, so its 100% notch met blocks that were still waking. A
+  start from an operating point with the rail held by .ic was tried first, to save the wake-up. The
+  operating point failed (gmin and source stepping), and ngspice's transient fallback left VLDO at
+  0.85 V and RST_N low at tt. The deck now holds PD high for 2 us under the carrier, releases it and
+  places the notch 11 us later, and the bench fails unless VLDO is within 5% of 1.1 V and RST_N is
+  high when the notch starts. At 65 ps the 15 us run took 12.9 CPU minutes at tt. At the frame
+  benches' 100 ps it took 7.6, gave the same device maxima and put the lowest well 23 mV lower, which
+  errs on the safe side, so the deck uses 100 ps.
