@@ -18,12 +18,12 @@ Xrf vref vrf vss rhigh w=0.5u l=700u ; 2 Mohm
 Xcf vrf vss cap_cmim w=14u l=14u ; 0.3 pF, 0.6 us
 
 * ERROR AMPLIFIER
-* ra and ca set a PI zero near 25 kHz: gain gm*ra/2 above it, integration below it.
+* ra and ca set a PI zero near 32 kHz: gain gm*ra/2 above it, integration below it.
 Xma d vrf tail tail sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=17.4u ps=33.4u ; weak inversion at 100 nA
 Xmb v1 fb tail tail sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=17.4u ps=33.4u ; matched to ma
 Xmm1 d d vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; 64 um2 for matching
 Xmm2 v1 d vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; matched to mm1
-Xra v1 za vss rhigh w=0.5u l=845u ; 2.5 Mohm
+Xra v1 za vss rhigh w=0.5u l=676u ; 2.0 Mohm, mid-band gain held down so the UGF stays clear of the gate pole at 3 V and full draw
 Xca za d cap_cmim w=41u l=41u ; 2.5 pF
 
 * GATE DRIVE
