@@ -23,7 +23,7 @@ Xma d vrf tail tail sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=17.4u ps=3
 Xmb v1 fb tail tail sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=17.4u ps=33.4u ; matched to ma
 Xmm1 d d vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; 64 um2 for matching
 Xmm2 v1 d vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; matched to mm1
-Xra v1 za vss rhigh w=0.5u l=642u ; 1.9 Mohm, PI zero at 25 kHz with ca, 58 deg at ss on a 2.9 V rail with 4 uA more load
+Xra v1 za vss rhigh w=0.5u l=642u ; 1.9 Mohm, UGF clear of the gate-drive pole on a 3.0 V rail with the demodulator's full draw
 Xca za d cap_cmim w=47u l=47u ; 3.3 pF
 
 * GATE DRIVE
