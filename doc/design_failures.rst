@@ -21,6 +21,29 @@ Multiplier and clamp
   VRECT alone dropped the rail to about 1 V in 0.5 us. The kit's cap_cmim puts 55 mohm in front of an
   inner plate node, which started at zero. The frame benches now set that node as well.
 
+- **Clamp leakage at ff MOS with wcs passives.** With ff MOS, wcs passives, 70 C and a 1.8 V rail
+  pdown read 280.1 nA, 279.5 nA of it the clamp, and the worst of 30 mismatch samples 316.7 nA, over
+  the limit. The crossings had run that case at 27 C only. A higher resistance puts more voltage on the
+  shunt's gate at the same sense current, and the 0.45 um shunt's subthreshold current rises steeply
+  with it through DIBL. The shunt is now 400 um wide at the rated 0.6 um length. At 200 um and 0.6 um
+  it leaked 85 nA there, and twice the width brings the knee back (0.5 mA at 2.898 V at slow against
+  2.906 V). pdown at that crossing now reads 145.6 nA, with a worst sample of 160.7 nA (crossings,
+  schematic). A sense resistor of rppd, which would track the MOS instead, leaked about 235 nA, because
+  the binding pair of cases both have wcs passives. A coupling capacitor of 1.5 or 2 pF, tried to win
+  back the deeper notch sag of the wider shunt, let the rail stall under 1.8 V during field-on at the
+  same crossing, so it stays 1 pF.
+- **Clamp knee above 3.0 V at ss MOS with bcs passives.** The clamp bench needs 3.11 V at 0 C for
+  0.5 mA at that crossing, before and after the shunt change, so the rail would probably pass
+  rail_high's 3.0 V at +10 dBm there. No frame runs at a crossing. It is not mended yet and is listed
+  in signoff/pending.
+
+- **Rail overshoot while a strong carrier pumps it up.** In the device bench the +10 dBm carrier pumps
+  the rail from 2.2 V with the shunt's gate empty, and at slow the rail reaches 3.185 V before the gate
+  has charged, against 3.081 V with the former 0.45 um shunt, whose gate was half the size. The gate
+  coupling capacitor no longer outweighs the gate, so the shunt turns on later. rf_decode, whose rail
+  starts at 1.8 V, peaks at 2.894 V at slow, so rail_high is met, but the case is listed in
+  signoff/pending until the coupling is rebalanced without stalling the field-on at -6 dBm.
+
 - **RF at 0.37 V peak at -6 dBm in the whole macro.** The match was tuned with 0.3 pF on RF standing in
   for the demodulator, whose real load is an 80 fF coupling capacitor. Without the missing 0.22 pF the
   series inductor resonated far above 960 MHz and the multiplier drew nothing. The pi's load-side
@@ -64,6 +87,27 @@ Reference, LDO and POR
   inner nodes and 5 fF on the bench inverter's output let every configured corner and crossing run. One
   scratch case (ff MOS, wcs passives, 3.0 V rail) still stops, and its cause was not found.
 
+- **LDO margin under 45 deg on the clamped rail.** The loop bench ran each corner at its own rail with
+  100 kohm stand-ins for the POR's and demodulator's bias inputs. At +10 dBm the rail sits at the
+  clamp and the demodulator draws up to 6.7 uA more from VLDO (demod_draw, fast, schematic, rounded
+  up). The loop gain grows with the load, and on a 3.0 V rail with that draw the bench gave 46.9, 42.7
+  and 55.3 deg at tt, slow and fast, with the UGF at 416, 363 and 430 kHz. The PI resistor was cut
+  from 2.5 to 1.9 Mohm and its capacitor raised from 2.5 to 3.3 pF, which keeps the zero near 25 kHz
+  and moves the UGF away from the gate-drive pole. The worst state is still 3.0 V with the full draw,
+  now at 62.3, 58.8 and 66.7 deg (ldo_loop, signoff sim). The load step there is 9.8 to 11.2 mV and
+  the 0.3 V rail step 13.8 to 17.3 mV, about 0.5 mV more than before. Three other cuts were run at slow.
+  The resistor alone at 2.0 Mohm gave 55.4 deg. 1.6 Mohm with 3.9 pF gave 67.8 deg on the old deck
+  but a fifth more rail step. A larger feed-forward capacitor across the divider's top resistor cost
+  margin. 0.45 pF gave 35.6 deg at slow, and 0.6 pF 29.9 deg on the old deck at 2.9 V with 4.2 uA
+  more load.
+- **Loop bench with the real POR and demodulator.** With both blocks instanced on VLDO ngspice found
+  no operating point at most rails and corners (Newton, gmin and source stepping, and the transient
+  fallback, which left VLDO 0.8% low or stopped on a timestep too small). Nodesets from the running
+  state helped only at the rail and corner they came from. The bench therefore loads VLDO with the
+  two blocks' bias-input devices at their own sizes and with the demodulator's measured draw as a DC
+  sink. A 960 MHz transient inside the loop deck would cost over 100 CPU seconds a microsecond, so the
+  draw comes from the demod_draw bench, and the largest over the corners and crossings is taken at
+  every corner.
 - **VLDO below ground in power-down under a carrier.** XD1 clamps the doubler's ac node to VLDO, so
   under a strong carrier the doubler keeps drawing its charge from VLDO in power-down, when nothing
   sources VLDO. In a whole-macro run at tt and +10 dBm with PD high, VLDO sank through the 100 pF load

@@ -264,3 +264,65 @@ run.
      - None in the design yet. The threshold would have to sit nearer FILT's carrier level (about
        0.85 of it) for both depths, which moves every pulse's crossing; it is listed as unmet.
      - model_decode and model_pulse (listed in signoff/pending with their figures)
+
+Review of the corners-and-layout landing
+----------------------------------------
+
+The landed design was read with a clean clone's CI run, held-out whole-macro frames and short block
+runs. The findings below concern states that combine the conditions of the binding rows: a strong
+field with the LDO's real load, a strong field in power-down, and the crossings of passives against
+MOS. The demodulator's findings at the top of the span (80% depth at +10 dBm, the precharge window
+against input power, and notch edge times) go to its next change, and the model rows that they move
+stay in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W2
+     - high
+     - The loop bench ran each corner at its own rail (1.5 V at slow) with 100 kohm stand-ins for the
+       bias inputs and no demodulator. At +10 dBm the rail sits at the clamp and the demodulator draws
+       several uA more from VLDO, and the loop gain grows with the load. On a 3.0 V rail with that draw
+       the margin fell to 42.7 deg at slow.
+     - The bench judges every state from 1.5 to 3.0 V with and without the demodulator's largest
+       measured draw (6.7 uA), the bias inputs as their own devices, and prints the worst with its
+       state, where it also takes the load and rail steps. The PI resistor went from 2.5 to 1.9 Mohm
+       and its capacitor from 2.5 to 3.3 pF. The worst state, 3.0 V with the full draw, now has 58.8
+       deg at slow.
+     - ldo_stability (every corner, worst state printed); demod_draw; ldo_low, ldo_high, wake_low and
+       wake_high; ldo_loop at the crossings
+   * - W3
+     - medium
+     - In power-down under a strong carrier the doubler still draws its charge from VLDO through
+       XD1, and nothing sources VLDO then. VLDO settled near -0.3 V and every n-well on VLDO sat at
+       the forward-bias limit. No bench ran power-down with a carrier.
+     - xsvl in the LDO, an hv NMOS gated by PD, holds VLDO at VSS in power-down. In the device bench
+       VLDO stays within 7 mV of VSS under the +10 dBm carrier with PD high.
+     - device_carrier's power-down state in the device_voltages bench (device_well_forward,
+       device_isolated_well and the voltage rows, every corner); powerdown_current
+   * - W5
+     - medium
+     - With ff MOS, wcs passives, 70 C and a 1.8 V rail, pdown read 280 nA, nearly all of it the
+       clamp, and the crossings ran that case at 27 C only. Over 30 mismatch samples it reached
+       316.7 nA, over the limit.
+     - The shunt is now 400 um wide at the rated 0.6 um length, where DIBL is lower, with the knee
+       kept. That case reads 145.6 nA, with 160.7 nA in the worst of 30 samples. Power-down keeps more
+       than a fifth of its limit spare at every corner and crossing, at 0 and 70 C. At ss MOS with
+       bcs passives the knee sits above 3.0 V, before and after the change. That case is not mended
+       and is listed in signoff/pending.
+     - doc/crossings.rst (``make crossings``: pdown at 0 and 70 C at both crossings of passives
+       against MOS, 30 mismatch samples at the worst one, the clamp bench at every crossing);
+       powerdown_current; rail_high; the clamp bench
+   * - W7
+     - low
+     - The device bench's running case started with VLDO and the reference empty and ran 3 us, so its
+       100% notch met the blocks before they regulated.
+     - The deck releases PD 2 us into the carrier and places the notch 11 us later. The bench fails
+       unless VLDO is within 5% of 1.1 V and RST_N is high when the notch starts.
+     - device_carrier's running state in the device_voltages bench, every corner

@@ -86,7 +86,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | RF | input | about 2 V peak at +10 dBm | carrier from the match |
 | VSS | ground | 0 | substrate and RF ground |
 | VRECT | supply out | 1.5 to 3.0 V | rectified rail, C_STORE inside the macro |
-| VLDO | supply out | 1.1 V | baseband supply, load 220 kohm and 100 pF |
+| VLDO | supply out | 1.1 V | baseband supply, load 220 kohm and 100 pF, held at VSS in power-down |
 | PD | input | VRECT CMOS | 1 = power-down, 0 = run |
 | RST_N | output | VLDO CMOS | 0 = reset |
 | DOUT | output | VLDO CMOS | 1 = carrier, 0 = notch, held at 1 during reset |
@@ -96,9 +96,9 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | Block | File | MOS | What it is |
 |---|---|---|---|
 | multiplier | ip/multiplier.spice | 4 | Dickson, first diode an hv NMOS in an isolated p-well, the others hv PMOS with each n-well on its own cathode |
-| clamp | ip/clamp.spice | 3 | hv PMOS sense stack into rhigh, wide hv NMOS shunt, gate coupled to the rail |
+| clamp | ip/clamp.spice | 3 | hv PMOS sense stack into rhigh, wide hv NMOS shunt at the rated 0.6 um length, gate coupled to the rail |
 | reference | ip/reference.spice | 22 | weak-inversion beta multiplier, VREF = Vsg(hv) - Vsg(lv), capacitive start-up kick held until ng and t are up |
-| ldo | ip/ldo.spice | 17 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider |
+| ldo | ip/ldo.spice | 18 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider, VLDO pulled to VSS in power-down |
 | por | ip/por.spice | 22 | VLDO detector with hysteresis, current-into-capacitor delay, Schmitt trigger, PD pull-downs |
 | demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held 20 to 25 us after reset by an RC on its switch's gate, steered-hysteresis OTA; drawn in layout/demod.tcl, simulated from its reduced extraction |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
