@@ -38,7 +38,7 @@ Multiplier and clamp
   in signoff/pending.
 
 - **Rail overshoot while a strong carrier pumps it up.** In the device bench the +10 dBm carrier pumps
-  the rail from 2.2 V with the shunt's gate empty, and at slow the rail reaches 3.185 V before the gate
+  the rail from 2.2 V with the shunt's gate empty, and at slow the rail reaches 3.187 V before the gate
   has charged, against 3.081 V with the former 0.45 um shunt, whose gate was half the size. The gate
   coupling capacitor no longer outweighs the gate, so the shunt turns on later. rf_decode, whose rail
   starts at 1.8 V, peaks at 2.894 V at slow, so rail_high is met, but the case is listed in

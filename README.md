@@ -20,7 +20,7 @@ comparator whose hysteresis is set by a steered share of its tail current.
 
 ## Results
 
-The figures come from a clean-clone `.ci/run` of commit 8fa6708 on this machine (the "CI run"). The
+The figures come from a clean-clone `.ci/run` of commit 8d35a93 on this machine (the "CI run"). The
 macro's rows simulate every block's schematic with the demodulator's layout, from Magic's extraction
 reduced as described below ("reduced"); the demodulator configuration's rows simulate the same
 reduced extraction. In that run the demodulator's configuration ended SIGNOFF PASS and the macro's
@@ -30,29 +30,30 @@ SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not me
 |---|---|---|---|---|
 | function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | CI run, reduced |
 | decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | CI run, reduced |
-| pulse_low: -6 dBm | 0.3 us | 0.104 us (tt 0.049, fast 0.075) | slow | CI run, reduced |
-| pulse_high: +10 dBm | 0.3 us | 0.111 us (tt 0.023, slow 0.071) | fast | CI run, reduced |
-| ldo_low, ldo_high | 5% | 2.35% at -6 dBm, 3.29% at +10 dBm | fast | CI run, reduced |
+| pulse_low: -6 dBm | 0.3 us | 0.101 us (tt 0.046, fast 0.075) | slow | CI run, reduced |
+| pulse_high: +10 dBm | 0.3 us | 0.111 us (tt 0.021, slow 0.075) | fast | CI run, reduced |
+| ldo_low, ldo_high | 5% | 2.43% at -6 dBm, 3.34% at +10 dBm | fast | CI run, reduced |
 | rail_high | 3.0 V | 2.894 V | slow | CI run, reduced |
-| wake_low, wake_high | 20 us | 9.19 us at -6 dBm, 9.67 us at +10 dBm | slow | CI run, reduced |
+| wake_low, wake_high | 20 us | 9.22 us at -6 dBm, 9.76 us at +10 dBm | slow | CI run, reduced |
 | wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 0 errors, 0.083 us | tt | CI run, reduced |
-| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors, 0.090 us | tt | CI run, reduced |
-| por_fieldon (stretch) | 25 us | 20.6 us | tt | CI run, reduced |
-| reference_startup, both cases | 10 us | 3.98 us (tt 2.20, slow 3.67) | fast | CI run, schematic |
+| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors | tt | CI run, reduced |
+| por_fieldon (stretch) | 25 us | 20.4 us | tt | CI run, reduced |
+| reference_startup, both cases | 10 us | 3.97 us (tt 2.12, slow 3.65) | fast | CI run, schematic |
 | quiescent_current, PD released by an edge | 6 uA | 2.39 uA, RST_N high, VLDO within 5% | tt | CI run, schematic |
-| powerdown_current | 300 nA | 88.1 nA | fast, 70 C | CI run, schematic, every corner at 0 and 70 C |
-| ldo_stability | 45 deg | 54.7 deg | slow | CI run, schematic |
-| ldo_mismatch, 30 samples | 5% | 0.696% | tt | CI run, schematic |
+| powerdown_current | 300 nA | 57.4 nA | fast, 70 C | CI run, schematic, every corner at 0 and 70 C |
+| powerdown_current at the crossings | 300 nA | 145.6 nA, worst of 30 mismatch samples 160.7 nA | ff MOS, wcs passives, 70 C | `make crossings`, schematic (doc/crossings.rst) |
+| ldo_stability, worst of the rail from 1.5 to 3.0 V with and without the demodulator's 6.7 uA draw | 45 deg | 58.8 deg at a 3.0 V rail with the full draw (tt 62.3, fast 66.7) | slow | CI run, schematic |
+| ldo_mismatch, 30 samples | 5% | 0.849% | tt | CI run, schematic |
 | decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.184 us | tt | CI run, demodulator alone, reduced |
 | comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.2 to +5.2 mV, hysteresis 28.1 to 33.7 mV (3 sigma) | tt | CI run, schematic |
 | demod_frame (demodulator configuration) | 0.3 us | 0.184 us, 0 bit errors at every corner and both RF levels | slow, 2.4 V | CI run, reduced |
 | demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.215 us | slow | CI run, reduced |
-| device_hv_* (own) | 3.3 V | 3.028 V (the clamped rail) | slow | CI run, reduced |
-| device_lv_* (own) | 1.65 V | 1.250 V (VLDO during start-up) | fast | CI run, reduced |
-| device_well_forward (own) | -0.3 V | -0.248 V, the multiplier's XD3 well; the doubler clamp's ac now sits in a deep n-well tub | slow | CI run, reduced |
+| device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | CI run, reduced |
+| device_lv_* (own) | 1.65 V | 1.110 V (VLDO) | fast | CI run, reduced |
+| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO is held within 7 mV of VSS | slow | CI run, reduced |
 | ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | CI run, schematic, not met |
-| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | tt 0 errors, 0.262 us; slow 0, 0.182 us; fast 2 errors, 3.1 us (80% notches lost from +5 dBm) | fast | make sweep after the CI run, model, not met at fast |
-| model_agreement | 0.1 us | tt 0.056 us, slow 0.047 us, fast 0.123 us | fast | make sweep after the CI run, model against the reduced extraction, not met at fast |
+| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | tt 0 errors, 0.248 us; slow 0, 0.178 us; fast 2 errors, 3.1 us (80% notches lost from +5 dBm) | fast | CI run, model, not met at fast |
+| model_agreement | 0.1 us | tt 0.056 us, slow 0.047 us, fast 0.123 us | fast | CI run, model against the reduced extraction, not met at fast |
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex,faults`
 of this layout passes the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction
@@ -120,27 +121,30 @@ demodulator several times slower.
 Loading the devices takes nearly 90% of a frame, so its cost follows the device count, and the
 carrier sets the number of time points. The figures below are CPU minutes of each ngspice process,
 read with ps every 15 s while the CI run went on (outside `.ci/run`, which records each configuration's
-total). In its last 15 minutes one scratch run of the model bench shared the machine.
+total). In the CI run's first four minutes one scratch rf_decode run shared the machine.
 
 | Bench | Runs | CPU minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 19.9 at -9 dBm, 20.2 to 20.7 at -6 dBm, 23.8 to 24.2 at +10 dBm | CI run |
-| wake_pulse | 1 | 12.6 | CI run |
-| fieldon | 1 | 8.7 | CI run |
-| demod_mc, demodulator alone, reduced | 8 samples | 3.6 to 3.7 | CI run |
-| demod_frame and demod_cw, reduced | 7 | 3.4 to 3.9 | CI run |
-| model bench (block runs and the demod_mc frame) | 3 corners | about 7.4 (front 2.1, edges 1.3, transistor frame 3.8) | make sweep after the CI run, from its own count; not yet in a CI run |
-| device_voltages | 3 | 1.7 to 1.8 wall | CI run of 8a3076c, from its files' times |
-| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 wall | CI run; skew from its files' times |
+| rf_decode | 7 | 18.1 at -9 dBm, 24.8 to 25.0 at -6 dBm, 29.0 to 29.8 at +10 dBm | CI run |
+| wake_pulse | 1 | 14.3 | CI run |
+| fieldon | 1 | 9.8 | CI run |
+| demod_mc, demodulator alone, reduced | 8 samples | 3.9 to 4.5 | CI run |
+| demod_frame and demod_cw, reduced | 7 | 3.9 to 5.0 | CI run |
+| model bench (block runs and the demod_mc frame) | 3 corners | 6.8 to 8.1 (front 1.8 to 2.3, edges 1.2 to 1.6, transistor frame 3.8 to 4.2) | CI run |
+| device_voltages | 3 corners | 6.5 to 7.3 (the 15 us carrier deck 6.4 to 7.2) | CI run |
+| startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run |
+| clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
 
-The CI run took 52 minutes of wall time and 245.5 CPU minutes (218.3 for the macro's configuration,
-27.2 for the demodulator's), inside the 250 that the project aims at, and every run is under 30 CPU
-minutes. Against the CI run of 8a3076c (267.9), the demodulator's configuration now simulates the
-reduced extraction (47.4 to 27.2) and rf_decode stops 2 us after its last notch instead of 3.5 us.
-`.ci/run` gives the demodulator's configuration a quarter of the cores and the macro's the rest, so
-no more ngspice runs than cores share the machine. In a 3 us slice, eleven runs on the eight cores
-took 7% more CPU time each than seven. `scripts/cpu_minutes.py` prints the CPU minutes of each
-configuration and the wall minutes of every run.
+The CI run took 59.7 minutes of wall time and 332.0 CPU minutes (298.6 for the macro's configuration,
+33.4 for the demodulator's), over the 300 CPU minutes that the project allows, and the +10 dBm
+rf_decode runs came within 0.5 CPU minutes of the 30 allowed for one run. Both are listed in
+signoff/pending. This machine is slower than the one of the earlier CI run of 8fa6708: the
+demodulator's configuration, whose circuits did not change, took 33.4 CPU minutes against 27.2, and
+every frame took about a fifth more. The device bench now wakes the macro under the carrier (about 14
+CPU minutes more than its 3 us deck) and the model bench runs in CI (about 22). `.ci/run` gives the
+demodulator's configuration a quarter of the cores and the macro's the rest, so no more ngspice runs
+than cores share the machine. `scripts/cpu_minutes.py` prints the CPU minutes of each configuration
+and the wall minutes of every run.
 
 ## Running it
 
