@@ -295,7 +295,7 @@ stay in signoff/pending.
        state, where it also takes the load and rail steps. The PI resistor went from 2.5 to 1.9 Mohm
        and its capacitor from 2.5 to 3.3 pF. The worst state, 3.0 V with the full draw, now has 58.8
        deg at slow.
-     - ldo_stability (every corner, worst state printed); demod_draw; ldo_low, ldo_high, wake_low and
+     - ldo_stability (every corner, worst state printed); demod_draw (signoff sim); ldo_low, ldo_high, wake_low and
        wake_high; ldo_loop at the crossings
    * - W3
      - medium
