@@ -113,7 +113,7 @@ Reference, LDO and POR
   sources VLDO. In a whole-macro run at tt and +10 dBm with PD high, VLDO sank through the 100 pF load
   towards -0.3 V, and every n-well on VLDO came to the forward-bias limit. No bench had run power-down
   with a carrier. The LDO now has xsvl, an hv NMOS gated by PD, from VLDO to VSS. In the device bench's
-  power-down state VLDO stays within 7 mV of VSS at slow and fast (device_voltages, signoff sim). At
+  power-down state VLDO stays between -6.2 and +67 mV at every corner (device_voltages, CI run). At
   fast the start-up bench then stopped with a timestep too small as RST_N rose on the slow rail ramp
   (w = 1 and 2 um failed, 4 um ran). With the LDO loop's new PI values it runs at every corner.
 
@@ -439,6 +439,12 @@ Benches
   operating point failed (gmin and source stepping), and ngspice's transient fallback left VLDO at
   0.85 V and RST_N low at tt. The deck now holds PD high for 2 us under the carrier, releases it and
   places the notch 11 us later, and the bench fails unless VLDO is within 5% of 1.1 V and RST_N is
-  high when the notch starts. At 65 ps the 15 us run took 12.9 CPU minutes at tt. At the frame
+  high when the notch starts. At 65 ps a 16 us run took 12.9 CPU minutes at tt (signoff sim). At the frame
   benches' 100 ps it took 7.6, gave the same device maxima and put the lowest well 23 mV lower, which
   errs on the safe side, so the deck uses 100 ps.
+- **pdown found no operating point at ss MOS with bcs passives and 27 C.** Every node came out NaN with
+  the default solver and with KLU at reltol 1e-4, so the crossing printed no figure. KLU at reltol
+  1e-3 converges at every corner and crossing at 0, 27 and 70 C and agrees with reltol 1e-4 to 0.1%
+  where that converges. Alone it settled on a false state with the rail at 0 V and 180 mA in one
+  mismatch sample, so the deck also gives the rail a nodeset. A 1e11 rshunt converged too but added
+  1.5 nA, and was not used.

@@ -303,7 +303,7 @@ stay in signoff/pending.
        XD1, and nothing sources VLDO then. VLDO settled near -0.3 V and every n-well on VLDO sat at
        the forward-bias limit. No bench ran power-down with a carrier.
      - xsvl in the LDO, an hv NMOS gated by PD, holds VLDO at VSS in power-down. In the device bench
-       VLDO stays within 7 mV of VSS under the +10 dBm carrier with PD high.
+       VLDO stays between -6.2 and +67 mV under the +10 dBm carrier with PD high.
      - device_carrier's power-down state in the device_voltages bench (device_well_forward,
        device_isolated_well and the voltage rows, every corner); powerdown_current
    * - W5

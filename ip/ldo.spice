@@ -24,7 +24,7 @@ Xmb v1 fb tail tail sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=5.44p pd=17.4u ps=3
 Xmm1 d d vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; 64 um2 for matching
 Xmm2 v1 d vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; matched to mm1
 Xra v1 za vss rhigh w=0.5u l=642u ; 1.9 Mohm, UGF clear of the gate-drive pole on a 3.0 V rail with the demodulator's full draw
-Xca za d cap_cmim w=47u l=47u ; 3.3 pF
+Xca za d cap_cmim w=47u l=47u ; 3.3 pF, keeps the zero near 25 kHz with the lower ra
 
 * GATE DRIVE
 * The pass gate is a current mirror from VRECT, so its Vsg holds on rail steps.
@@ -45,8 +45,8 @@ Xspg pg pdb vrect vrect sg13_hv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.
 Xsv1 v1 pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds the amplifier output low in power-down
 Xsd d pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; empties the integrator capacitor in power-down
 * Under a carrier the demodulator's doubler still draws from VLDO in power-down, and with nothing
-* sourcing VLDO it pulled VLDO to about -0.3 V and its wells towards forward bias. xsvl holds it at VSS.
-Xsvl vldo pd vss vss sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; a few mV at the doubler's 3 uA with PD at 1.5 V
+* sourcing VLDO it pulled VLDO to about -0.3 V and its wells towards forward bias. Xsvl holds it at VSS.
+Xsvl vldo pd vss vss sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u ; VLDO no lower than -6.2 mV under a +10 dBm carrier
 
 Cw_v1 v1 vss 5f
 Cw_d d vss 3f

@@ -50,7 +50,7 @@ SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not me
 | demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.215 us | slow | CI run, reduced |
 | device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | CI run, reduced |
 | device_lv_* (own) | 1.65 V | 1.110 V (VLDO) | fast | CI run, reduced |
-| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO is held within 7 mV of VSS | slow | CI run, reduced |
+| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO stays between -6.2 and +67 mV | slow | CI run, reduced |
 | ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | CI run, schematic, not met |
 | model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | tt 0 errors, 0.248 us; slow 0, 0.178 us; fast 2 errors, 3.1 us (80% notches lost from +5 dBm) | fast | CI run, model, not met at fast |
 | model_agreement | 0.1 us | tt 0.056 us, slow 0.047 us, fast 0.123 us | fast | CI run, model against the reduced extraction, not met at fast |
@@ -137,7 +137,8 @@ total). In the CI run's first four minutes one scratch rf_decode run shared the 
 
 The CI run took 59.7 minutes of wall time and 332.0 CPU minutes (298.6 for the macro's configuration,
 33.4 for the demodulator's), over the 300 CPU minutes that the project allows, and the +10 dBm
-rf_decode runs came within 0.5 CPU minutes of the 30 allowed for one run. Both are listed in
+rf_decode runs came within 0.5 CPU minutes of the 30 allowed for one run, read every 15 s, so
+a run may have passed 30 by up to a quarter minute. Both are listed in
 signoff/pending. This machine is slower than the one of the earlier CI run of 8fa6708: the
 demodulator's configuration, whose circuits did not change, took 33.4 CPU minutes against 27.2, and
 every frame took about a fifth more. The device bench now wakes the macro under the carrier (about 14
