@@ -3,7 +3,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 
-.PHONY: all deps frames test layout extracted reduction rf_decode bench signoff pending crossings sweep clean
+.PHONY: all deps frames test layout extracted reduction rf_decode bench signoff pending crossings sweep top_span clean
 
 all: frames test
 
@@ -49,6 +49,12 @@ sweep: $(SWEEP_CORNERS:%=sweep-%)
 sweep-%: extracted
 	-signoff sim $(CONFIG) model --corner $* --out build/sweep/$*
 	$(PYTHON) -m haawakefront.model_sweep $* build/sweep/$*/spec/model/$*/params.json doc/sweep
+
+# Whole macro at +10 dBm and 80% at every corner, and at 0 and +5 dBm and 80% at fast, with the pin's
+# depth read in each run, into doc/top_span/$(LABEL).txt (outside CI; five runs of about 25 CPU minutes)
+LABEL ?= present
+top_span: extracted
+	$(PYTHON) scripts/top_span.py $(LABEL)
 
 signoff: extracted
 	signoff run $(CONFIG)

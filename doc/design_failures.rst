@@ -448,3 +448,20 @@ Benches
   where that converges. Alone it settled on a false state with the rail at 0 V and 180 mA in one
   mismatch sample, so the deck also gives the rail a nodeset. A 1e11 rshunt converged too but added
   1.5 nA, and was not used.
+- **CI over its CPU budget (fourth attempt).** The clean-clone run of 8d35a93 took 332.0 CPU minutes.
+  In a 3 us slice of the +10 dBm frame, 81% of the time went into loading the devices and 10% into
+  factoring the matrix, and the iteration count barely moved with reltol, vntol, abstol or bypass.
+  The reduction now takes couplings under 0.1 fF between two nets to ground at both ends, merges
+  parallel MIM capacitors, and cuts each resistor chain into five pieces. With the first two steps the
+  slice ran 72.5 s against 80.0 s, and ENV, FILT, AVG and the rail moved by under 0.04%. The five
+  pieces then took the demodulator frame at tt from 248 s to 215 s. Grounding couplings
+  under 0.2 fF had made an operating point fail in an earlier try; at 0.1 fF pdown converges at every
+  corner at 0 and 70 C.
+- **AVG at 0.8 of FILT, first threshold attempt.** To trip on a notch 26% deep at the pin, FILT was
+  lowered to 0.25 of ENV with AVG's tap kept at 0.2 (XRa 375 kohm, XRb 25 kohm, drawn with two half
+  units). The demodulator frame widened every pulse, by 0.4 us at an RF peak of 1.1 V at every corner
+  and by 0.32 us in demod_cw at slow. A probe of the slow frame showed the cause. The peak hold sits 8%
+  above ENV, so during the precharge AVG followed ptap at 0.86 of FILT, and FILT under carrier cleared
+  the upper trip point by about 1 mV. The comparator then rose late. The attempt is not in the design.
+  A threshold that trips at +10 dBm must also keep the window's half, 18 mV, clear of FILT under
+  carrier at the -6 dBm level, where FILT is only 0.14 V at slow.

@@ -9,6 +9,19 @@ RHIGH_RZSPEC = 80e-6       # ohm m
 RHIGH_RSH = 1360.0         # ohm per square
 RHIGH_DW = 0.04e-6         # m
 
+# A wiring coupling under this between two nets neither of which is ground becomes a capacitor
+# to ground at each end: 709 of the demodulator's 981 couplings between nets, 9 fF of its
+# 2550 fF. The largest charge that such a coupling carries is 0.1 fF times the carrier's 3 V
+# swing, 0.3 fC, against the femtofarads to picofarads on the nets it joins; each net keeps its
+# total capacitance.
+COUPLING_FLOOR = 0.1e-15   # F
+
+# A chain keeps a piece of one and of two segments at each end, where an edge reaches into the
+# line, and one piece between. The long chains are the averaging and precharge resistors, whose
+# nodes move over tens of microseconds; each piece keeps its capacitance and first moment.
+PIECE_LEVELS = 2
+GROUND = "vss"
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -136,17 +149,18 @@ def merge_fingers(devices):
     return others + merged
 
 
-def pieces(count):
-    """Piece sizes for a chain of segments, doubling from each end toward the middle."""
+def pieces(count, levels=PIECE_LEVELS):
+    """Piece sizes for a chain of segments, doubling from each end toward the middle for levels steps."""
     left, right, size = [], [], 1
-    while count > 0:
+    for _ in range(levels):
         for side in (left, right):
             take = min(size, count)
             if take:
                 side.append(take)
                 count -= take
         size *= 2
-    return left + right[::-1]
+    middle = [count] if count else []
+    return left + middle + right[::-1]
 
 
 def merge_chains(devices, caps, floats, ports):
@@ -233,6 +247,45 @@ def merge_chains(devices, caps, floats, ports):
     return kept, new_caps, new_floats
 
 
+def merge_parallel_caps(devices):
+    """One cap_cmim with m for each set of equal MIM capacitors on the same two nets."""
+    groups, order, others = defaultdict(list), [], []
+    for dev in devices:
+        if dev.model != "cap_cmim":
+            others.append(dev)
+            continue
+        key = (dev.nodes[0], dev.nodes[1], dev.params.get("w"), dev.params.get("l"))
+        if key not in groups:
+            order.append(key)
+        groups[key].append(dev)
+    merged = []
+    for key in order:
+        members = groups[key]
+        first = members[0]
+        count = sum(int(value(d.params.get("m", "1"))) for d in members)
+        params = {k: v for k, v in first.params.items() if k != "m"}
+        if count > 1:
+            params["m"] = str(count)
+        merged.append(Device(first.name, list(first.nodes), "cap_cmim", params))
+    return others + merged
+
+
+def lump_small_couplings(caps, floor=COUPLING_FLOOR, ground=GROUND):
+    """Couplings under the floor go to ground at both ends; parallel capacitors are summed."""
+    summed = defaultdict(float)
+    lumped = 0
+    for _, a, b, c in caps:
+        if a == b:
+            continue
+        if c < floor and ground not in (a, b):
+            summed[(min(a, ground), max(a, ground))] += c
+            summed[(min(b, ground), max(b, ground))] += c
+            lumped += 1
+        else:
+            summed[(min(a, b), max(a, b))] += c
+    return [[f"Cw{k}", key[0], key[1], c] for k, (key, c) in enumerate(summed.items())], lumped
+
+
 def reduce_text(text):
     header, devices, caps, floats = parse(text)
     total_before = sum(c[3] for c in caps)
@@ -240,9 +293,13 @@ def reduce_text(text):
     devices = drop_dummies(devices)
     devices = merge_fingers(devices)
     devices, caps, floats = merge_chains(devices, caps, floats, ports)
+    devices = merge_parallel_caps(devices)
+    couplings_before = sum(1 for c in caps if GROUND not in c[1:3])
+    caps, lumped = lump_small_couplings(caps)
     total_after = sum(c[3] for c in caps)
     out = [f"* {header[1]}, Magic's extraction reduced by haawakefront.reduce (generated, do not edit)",
            f"* wiring capacitance {total_before * 1e15:.1f} fF before, {total_after * 1e15:.1f} fF after",
+           f"* {lumped} of {couplings_before} couplings under {COUPLING_FLOOR * 1e15:g} fF taken to {GROUND} at both ends",
            " ".join(header)]
     out += [dev.line() for dev in devices]
     out += [f"{name} {a} {b} {c:.6g}" for name, a, b, c in caps]

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from haawakefront.frame import FRAMES, notch_points  # noqa: E402
+from haawakefront.frame import EDGE_US, FRAMES, notch_points  # noqa: E402
 
 PD_EDGE_US = 0.01
 
@@ -23,7 +23,26 @@ def deck_lines(frame):
         lines.append(f"Vpdwave pdwave 0 PWL(0 1 {release - PD_EDGE_US / 2:.4f}u 1 {release + PD_EDGE_US / 2:.4f}u 0)")
     else:
         lines.append("Vpdwave pdwave 0 0")
+    if frame.wake_figures:
+        lines += probe_lines(frame)
     return lines
+
+
+def probe_lines(frame):
+    """Windows in which the deck reads the pin and the demodulator's nodes: the carrier before the
+    delimiter, the delimiter and the first data-0 notch, each whole and at its bottom between edges."""
+    delimiter, data0 = frame.pulses()[:2]
+    windows = {
+        "carrier": (delimiter.fall_us - 2.0, delimiter.fall_us - EDGE_US),
+        "delimiter": (delimiter.fall_us, delimiter.rise_us + EDGE_US),
+        "delimiter_bottom": (delimiter.fall_us + EDGE_US, delimiter.rise_us - EDGE_US),
+        "data0": (data0.fall_us, data0.rise_us + EDGE_US),
+        "data0_bottom": (data0.fall_us + EDGE_US, data0.rise_us - EDGE_US),
+    }
+    words = []
+    for name, (start, stop) in windows.items():
+        words += [f"probe_{name}_from={start:.5f}u", f"probe_{name}_to={stop:.5f}u"]
+    return [".param " + " ".join(words[:4])] + [f"+ {' '.join(words[k:k + 4])}" for k in range(4, len(words), 4)]
 
 
 def main():

@@ -64,12 +64,15 @@ segments (90 of them the averaging resistor, 88 the precharge timer's) and 1,623
 
 Every bench that holds the demodulator, in both configurations, simulates that extraction reduced by
 `haawakefront.reduce` (`make extracted`). The reduction drops the shorted dummies, merges parallel
-fingers into one device, and cuts each resistor chain into pieces that double in size from each end,
-so the averaging resistor's 90 segments become 11. Every wiring capacitor is kept, and one on a merged
-node is shared between its piece's ends by position. That leaves 22 MOS, 40 rhigh and 1,273
-capacitors. `make reduction` runs the demodulator frame at a corner on both netlists and compares DOUT
-edge by edge; at tt on this layout the largest difference was 4.8 ns at an RF peak of 1.1 V and
-2.3 ns at 2.4 V (`make reduction` after the CI run). The comparator bench alone keeps the comparator's schematic.
+fingers and parallel MIM capacitors into one device each, and cuts each resistor chain into a piece
+of one and of two segments at each end and one piece between, so the averaging resistor's 90
+segments become 5. One wiring capacitor on a merged node is shared between its piece's ends by
+position, and a coupling under 0.1 fF between two nets goes to ground at both ends (709 of 981,
+9 fF of 2550 fF). That leaves 22 MOS, 28 rhigh and 516 capacitors. The demodulator frame at tt
+took 215 s on it against 248 s with the chains cut as before (both on a machine shared with other
+runs). `make reduction` runs the demodulator frame at a corner on both
+netlists and compares DOUT edge by edge; at tt on this layout the largest difference was 1.1 ns at
+an RF peak of 1.1 V and 4.5 ns at 2.4 V. The comparator bench alone keeps the comparator's schematic.
 
 ![demodulator layout](doc/demod_layout.png)
 
