@@ -26,15 +26,18 @@ RANGES = {
     "tau_avg_s": ("s", 1e-5, 1e-3),          # AVG's time constant towards div2, precharge off
     "tau_track_s": ("s", 1e-7, 2e-5),        # AVG's time constant towards ptap, precharge on
     "tau_peak_s": ("s", 5e-6, 1e-3),         # the peak hold's decay
-    "t_precharge_s": ("s", 2e-6, 1e-4),      # precharge window after RST_N rises
+    "tau_pre_s": ("s", 5e-6, 1e-3),          # pre's decay from VLDO after RST_N rises (XRt with XCt)
+    "turnoff_v": ("V", -0.3, 0.8),           # pre - ptap at which XMsw lets go of AVG, at ptap = 0
+    "turnoff_slope": ("1", -1.0, 2.0),       # rise of that turn-off voltage with ptap (body effect)
     "offset_v": ("V", -0.05, 0.05),          # comparator offset, FILT against AVG
     "hysteresis_v": ("V", 0.002, 0.2),       # comparator window
     "delay_s": ("s", 1e-10, 1e-6),           # comparator and output stage delay
     "noise_v": ("V", 1e-7, 1e-2),            # comparator input-referred noise, rms (an estimate)
     "vldo_v": ("V", 0.9, 1.3),               # the demodulator's supply
 }
-# Tables of levels: (rf_peak_v, env_v, filt_v) under steady carrier, and (pin_dbm, rf_peak_v)
+# Tables of levels: (rf_peak_v, env_v, filt_v) under steady carrier, and (pin_dbm, rf_peak_v, notch_v)
 LEVEL_RANGE = (0.0, 5.0)
+NOTCH_SHARE = 0.2         # the source's share in the front run's notch, 80% depth
 POWER_RANGE = (-40.0, 20.0)
 
 STEP_S = 2e-9             # model time step, a tenth of the fastest notch edge's 10-90% time
@@ -49,7 +52,7 @@ class ModelError(Exception):
 class Parameters:
     values: dict            # name -> value in the unit of RANGES
     levels: tuple           # ((rf_peak_v, env_v, filt_v), ...) under steady carrier, rf ascending
-    front: tuple            # ((pin_dbm, rf_peak_v), ...) at the demodulator pin, power ascending
+    front: tuple            # ((pin_dbm, rf_peak_v, notch_v), ...) at the demodulator pin, power ascending
 
 
 def check_table(table, least, name, column):
@@ -79,9 +82,14 @@ def check(params):
         if not all(LEVEL_RANGE[0] <= value <= LEVEL_RANGE[1] for value in row):
             raise ModelError(f"level row {row} is outside {LEVEL_RANGE[0]} to {LEVEL_RANGE[1]} V")
     check_table(params.front, 2, "front table", "powers")
-    for power, rf_peak in params.front:
+    for row in params.front:
+        if len(row) != 3:
+            raise ModelError(f"front row {row} needs a power, a carrier level and a notch level")
+        power, rf_peak, notch = row
         if not POWER_RANGE[0] <= power <= POWER_RANGE[1] or not 0.0 < rf_peak <= LEVEL_RANGE[1]:
-            raise ModelError(f"front row ({power}, {rf_peak}) is outside its range")
+            raise ModelError(f"front row {row} is outside its range")
+        if not 0.0 < notch <= rf_peak:
+            raise ModelError(f"front row {row}: the notch level must lie above zero and not above the carrier level")
     return params
 
 
@@ -96,6 +104,25 @@ def rf_at_pin(params, pin_dbm):
     inside = np.interp(pin_dbm, powers, 20 * np.log10(peaks))
     below = 20 * np.log10(peaks[0]) + (pin_dbm - powers[0])
     return 10 ** (np.where(pin_dbm < powers[0], below, inside) / 20)
+
+
+def pin_level(params, pin_dbm, share):
+    """RF peak at the pin while the source is at share of its carrier, with the rail held at its carrier level.
+
+    The front run's 80% notch gives the pin's notch level at each power, and the pin is taken as
+    straight lines in share through zero, that level and the carrier. Below the carrier the held rail
+    keeps the multiplier from conducting, so the pin follows the source nearly linearly. Near the
+    carrier the multiplier still conducts a little, so at mid depths the line puts the pin low (the
+    front run with 50% notches at tt gives 0.78 of the carrier at -6 dBm, the line 0.57).
+    """
+    powers = np.array([row[0] for row in params.front])
+    ratios = np.array([row[2] / row[1] for row in params.front])
+    carrier = rf_at_pin(params, pin_dbm)
+    notch = np.interp(pin_dbm, powers, ratios)
+    share = np.clip(np.asarray(share, dtype=float), 0.0, 1.0)
+    low = share / NOTCH_SHARE * notch
+    high = notch + (share - NOTCH_SHARE) / (1.0 - NOTCH_SHARE) * (1.0 - notch)
+    return carrier * np.where(share < NOTCH_SHARE, low, high)
 
 
 def steady_levels(params, rf_peak):
@@ -144,6 +171,37 @@ def averaging_node(div2, ptap, precharge, tau_avg, tau_track, dt):
     return out
 
 
+def pre_level(params, time_us, reset_us):
+    """pre, held at VLDO during reset and decaying with tau_pre after RST_N rises."""
+    values = params.values
+    since = np.maximum(np.asarray(time_us, dtype=float) - reset_us, 0.0) * 1e-6
+    return values["vldo_v"] * np.exp(-since / values["tau_pre_s"])
+
+
+def turnoff_level(params, ptap):
+    """pre at which XMsw lets go of AVG: ptap plus a turn-off voltage that rises with ptap."""
+    values = params.values
+    return values["turnoff_v"] + (1.0 + values["turnoff_slope"]) * np.asarray(ptap, dtype=float)
+
+
+def precharge(params, time_us, reset_us, ptap):
+    """Precharge on during reset and after it until pre first falls to the turn-off level; off for good after."""
+    time_us = np.asarray(time_us, dtype=float)
+    on = (time_us < reset_us) | (pre_level(params, time_us, reset_us) > turnoff_level(params, ptap))
+    off = np.flatnonzero(~on)
+    if len(off):
+        on[off[0]:] = False
+    return on
+
+
+def precharge_window(params, ptap):
+    """Window after RST_N rises with ptap held, in seconds."""
+    level = turnoff_level(params, ptap)
+    if np.any(level <= 0):
+        raise ModelError("the turn-off level is not above zero, so the precharge would never end")
+    return params.values["tau_pre_s"] * np.log(params.values["vldo_v"] / np.minimum(level, params.values["vldo_v"]))
+
+
 def comparator(difference, hysteresis, delay, dt, start_high=True):
     """Notch flag of a comparator with a window: 1 once difference < -h/2, 0 once > +h/2, after delay."""
     decision = np.empty(len(difference), dtype=bool)
@@ -173,7 +231,7 @@ def run_frame(params, frame, reset_us, depth, rf_peak=None, pin_dbm=None, edge_u
     """DOUT of the model over a frame, as the table that the transistor benches write.
 
     With rf_peak the pin's carrier is rf_peak x (1 - depth x notch), as in the demodulator-alone
-    benches; with pin_dbm the source is, and the front table maps it to the pin (compression).
+    benches; with pin_dbm the source is, and pin_level maps it to the pin with the rail held.
     """
     values = params.values
     dt = STEP_S
@@ -183,8 +241,7 @@ def run_frame(params, frame, reset_us, depth, rf_peak=None, pin_dbm=None, edge_u
     if rf_peak is not None:
         rf = rf_peak * share
     else:
-        with np.errstate(divide="ignore"):
-            rf = np.where(share > 0, rf_at_pin(params, pin_dbm + 20 * np.log10(np.maximum(share, 1e-12))), 0.0)
+        rf = pin_level(params, pin_dbm, share)
     env_static, filt_static = steady_levels(params, rf)
     filt = lag(filt_static, values["tau_fall_s"], values["tau_rise_s"], dt)
     env = lag(env_static, values["tau_fall_s"], values["tau_rise_s"], dt)
@@ -192,8 +249,8 @@ def run_frame(params, frame, reset_us, depth, rf_peak=None, pin_dbm=None, edge_u
     ptap = values["tap_ratio"] * peak
     div2 = values["div2_ratio"] * filt_static
     reset = time_us < reset_us
-    precharge = time_us < reset_us + values["t_precharge_s"] * 1e6
-    avg = averaging_node(div2, ptap, precharge, values["tau_avg_s"], values["tau_track_s"], dt)
+    switch = precharge(params, time_us, reset_us, ptap)
+    avg = averaging_node(div2, ptap, switch, values["tau_avg_s"], values["tau_track_s"], dt)
     flag = comparator(filt - avg - values["offset_v"], values["hysteresis_v"], values["delay_s"], dt)
     vldo = values["vldo_v"]
     dout = np.where(reset | ~flag, vldo, 0.0)

@@ -7,10 +7,11 @@ import pytest
 from haawakefront import model, model_bench
 
 VALUES = {"div2_ratio": 0.667, "tap_ratio": 0.2, "peak_ratio": 1.05, "tau_attack_s": 3e-6, "tau_fall_s": 30e-9, "tau_rise_s": 20e-9,
-          "tau_avg_s": 100e-6, "tau_track_s": 1.7e-6, "tau_peak_s": 40e-6, "t_precharge_s": 18e-6,
+          "tau_avg_s": 100e-6, "tau_track_s": 1.7e-6, "tau_peak_s": 40e-6, "tau_pre_s": 40e-6,
+          "turnoff_v": 0.14, "turnoff_slope": 0.2,
           "offset_v": 0.0, "hysteresis_v": 0.03, "delay_s": 60e-9, "noise_v": 0.5e-3, "vldo_v": 1.1}
 LEVELS = ((0.0, 0.0, 0.0), (0.25, 0.2, 0.06), (1.25, 0.9, 0.27), (2.4, 1.9, 0.57))
-FRONT = ((-20.0, 0.13), (-6.0, 1.25), (10.0, 2.4))
+FRONT = ((-20.0, 0.13, 0.026), (-6.0, 1.25, 0.4), (10.0, 2.4, 1.8))
 
 
 def params(**changes):
@@ -70,6 +71,38 @@ def test_pin_follows_the_source_linearly_below_the_table():
     assert model.rf_at_pin(p, -6.0) == pytest.approx(1.25, rel=1e-9)
 
 
+def test_pin_in_a_notch_runs_through_zero_the_notch_level_and_the_carrier():
+    p = params()
+    assert model.pin_level(p, 10.0, 1.0) == pytest.approx(2.4, rel=1e-9)
+    assert model.pin_level(p, 10.0, 0.2) == pytest.approx(1.8, rel=1e-9)
+    assert model.pin_level(p, 10.0, 0.1) == pytest.approx(0.9, rel=1e-9)
+    assert model.pin_level(p, 10.0, 0.6) == pytest.approx(2.1, rel=1e-9)
+    assert model.pin_level(p, 10.0, 0.0) == 0.0
+
+
+def test_notch_ratio_is_interpolated_in_power():
+    # -6 dBm: 0.32 of the carrier, +10 dBm: 0.75, so 0.535 at +2 dBm
+    p = params()
+    carrier = model.rf_at_pin(p, 2.0)
+    assert model.pin_level(p, 2.0, 0.2) == pytest.approx(0.535 * carrier, rel=1e-9)
+
+
+def test_precharge_window_with_ptap_held():
+    p = params()
+    # pre falls from 1.1 V to 0.14 + 1.2 x 0.3 = 0.5 V
+    assert model.precharge_window(p, 0.3) == pytest.approx(40e-6 * math.log(1.1 / 0.5), rel=1e-9)
+
+
+def test_precharge_ends_at_the_turn_off_level_and_stays_off():
+    p = params()
+    time_us = np.arange(0.0, 100.0, 0.01)
+    ptap = np.where(time_us < 60.0, 0.3, 0.0)
+    on = model.precharge(p, time_us, 5.0, ptap)
+    end = time_us[np.flatnonzero(~on)[0]]
+    assert end == pytest.approx(5.0 + model.precharge_window(p, 0.3) * 1e6, abs=0.011)
+    assert not on[time_us >= end].any()
+
+
 def test_a_clean_frame_decodes_in_the_model():
     p = params()
     frame = model.judged_frame("demod_alone")
@@ -105,6 +138,24 @@ def test_a_missing_parameter_is_refused():
         model.check(model.Parameters(values=values, levels=LEVELS, front=FRONT))
 
 
+def test_a_notch_level_above_the_carrier_is_refused():
+    front = ((-20.0, 0.13, 0.026), (-6.0, 1.25, 1.3), (10.0, 2.4, 1.8))
+    with pytest.raises(model.ModelError, match="notch level"):
+        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
+
+
+def test_a_notch_level_of_zero_is_refused():
+    front = ((-20.0, 0.13, 0.0), (-6.0, 1.25, 0.4), (10.0, 2.4, 1.8))
+    with pytest.raises(model.ModelError, match="notch level"):
+        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
+
+
+def test_a_front_row_without_a_notch_level_is_refused():
+    front = ((-20.0, 0.13), (-6.0, 1.25), (10.0, 2.4))
+    with pytest.raises(model.ModelError, match="notch level"):
+        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
+
+
 def test_a_level_table_that_does_not_rise_is_refused():
     with pytest.raises(model.ModelError, match="rise"):
         model.check(model.Parameters(values=VALUES, levels=tuple(reversed(LEVELS)), front=FRONT))
@@ -138,3 +189,44 @@ def test_a_pulse_that_both_sides_miss_does_not_agree():
     table, _ = model.run_frame(p, frame, 5.0, 0.8, rf_peak=1.25)
     silent = dict(table, dout=np.full(len(table["time"]), p.values["vldo_v"]))
     assert model.agreement(frame, silent, silent) == pytest.approx(12.5)
+
+
+def window_table(releases_us, levels, tau_avg=128e-6, tau_track=2e-6):
+    """A window run made by the model itself: decaying peak holds, releases at the given times."""
+    time = np.arange(0.0, 100.0 + 1e-9, 0.05)
+    table = {"time": time, "rst_n": np.where(time < model_bench.WINDOW_RESET_US, 0.0, 1.1),
+             "pre": 1.1 * np.exp(-np.maximum(time - model_bench.WINDOW_RESET_US, 0.0) / 40.0)}
+    for index, (release, level) in enumerate(zip(releases_us, levels), start=1):
+        ptap = level * np.exp(-time / 47.0)
+        div2 = np.full(len(time), 0.017)
+        table[f"ptap{index}"] = ptap
+        table[f"div2_{index}"] = div2
+        table[f"avg{index}"] = model.averaging_node(div2, ptap, time < release, tau_avg, tau_track, 0.05e-6)
+    return table
+
+
+def test_release_fit_returns_the_release_it_was_made_with():
+    table = window_table([40.0], [0.5])
+    release = model_bench.release_time(table["time"], table["ptap1"], table["div2_1"], table["avg1"], 128e-6, 2e-6)
+    assert release == pytest.approx(40.0, abs=0.051)   # one step of the table
+
+
+def test_turnoff_line_through_releases_on_a_known_line():
+    # releases where 1.1 exp(-t / 40 us) - ptap = 0.14 + 0.2 ptap
+    starts = [0.34, 0.42, 0.5, 0.58, 0.66]
+    releases = []
+    for start in starts:
+        low, high = 2.0, 80.0
+        for _ in range(60):
+            middle = (low + high) / 2
+            ptap = start * math.exp(-middle / 47.0)
+            if 1.1 * math.exp(-(middle - 2.0) / 40.0) - ptap > 0.14 + 0.2 * ptap:
+                low = middle
+            else:
+                high = middle
+        releases.append(middle)
+    tau_pre, offset, slope, rows = model_bench.turnoff(window_table(releases, starts), 1.1, 128e-6, 2e-6)
+    assert tau_pre == pytest.approx(40e-6, rel=1e-3)
+    assert offset == pytest.approx(0.14, abs=2e-3)
+    assert slope == pytest.approx(0.2, abs=1e-2)
+    assert [row[1] for row in rows] == pytest.approx([(r - 2.0) * 1e-6 for r in releases], abs=0.05e-6)
