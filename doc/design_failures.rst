@@ -465,3 +465,22 @@ Benches
   the upper trip point by about 1 mV. The comparator then rose late. The attempt is not in the design.
   A threshold that trips at +10 dBm must also keep the window's half, 18 mV, clear of FILT under
   carrier at the -6 dBm level, where FILT is only 0.14 V at slow.
+- **AVG at 0.77 of FILT with ptap matched, second threshold attempt.** FILT was kept at 0.3 of ENV
+  and AVG's tap raised to 0.232 (XRb 34 kohm, XRc 116 kohm), with ptap at 0.215 of the peak so that
+  it meets div2 under carrier. The demodulator frames decoded within 0.17 to 0.24 us and demod_cw
+  within 0.257 us at slow, but the demodulator alone at the +10 dBm pin level (2.14 V, 26% deep) lost
+  the delimiter and data-0 at tt and slow and both data pulses at fast. A 26% notch at the pin leaves
+  FILT only about 22% down, because ENV carries a 0.2 V offset from XD1's clamp to VLDO.
+- **AVG at 0.81 of FILT with half the window, third attempt.** XMh at half a finger halves K to 1/12
+  (hysteresis 15.0 to 18.8 mV over 30 samples at tt), and AVG's tap went to 0.243 of ENV. data-1 then
+  came out within 0.15 us at every corner in the shallow case, but the delimiter ended 2.6 to 5.7 us
+  early and data-0 0.3 to 0.8 us early. During the precharge AVG follows ptap, and the peak hold
+  decays through the 12.5 us delimiter with its 40 us time constant, more than the notch is deep.
+- **Precharge opened during a notch, fourth attempt.** XMfz, in series with XMsw and driven by the
+  comparator's o2, opens the precharge while a notch is flagged, so AVG holds on XCavg. The shallow
+  case then decoded at fast (0.095 us) but still lost the delimiter's end at tt (11.7 us) and slow
+  (8.8 us): AVG drifts to div2's notch level through XRavg, and with AVG at 0.81 of FILT the margin in
+  a 25% notch is about 5 mV at the start. demod_cw at slow widened to 0.330 us, over the 0.3 us
+  limit, because the rise out of a 100% notch crosses 0.81 of FILT late. The peak hold recharging
+  through the doubler's shared coupling capacitor is the likely cause, not yet probed. A fixed ratio cannot serve both cases with ENV's offset,
+  so none of the attempts is in the design; they stay on a branch for the next change.
