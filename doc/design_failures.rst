@@ -457,6 +457,8 @@ Benches
   pieces then took the demodulator frame at tt from 248 s to 215 s. Grounding couplings
   under 0.2 fF had made an operating point fail in an earlier try; at 0.1 fF pdown converges at every
   corner at 0 and 70 C.
+  The clean-clone CI run of d6f85bf then took 273.4 CPU minutes in 49.9 minutes of wall time, with
+  no run above 24.8.
 - **AVG at 0.8 of FILT, first threshold attempt.** To trip on a notch 26% deep at the pin, FILT was
   lowered to 0.25 of ENV with AVG's tap kept at 0.2 (XRa 375 kohm, XRb 25 kohm, drawn with two half
   units). The demodulator frame widened every pulse, by 0.4 us at an RF peak of 1.1 V at every corner

@@ -326,3 +326,48 @@ stay in signoff/pending.
      - The deck releases PD 2 us into the carrier and places the notch 11 us later. The bench fails
        unless VLDO is within 5% of 1.1 V and RST_N is high when the notch starts.
      - device_carrier's running state in the device_voltages bench, every corner
+
+Review of the top of the span
+-----------------------------
+
+The demodulator's findings of the same review were taken up next. We measured the failure in the
+whole macro first, then tried four threshold changes on the demodulator alone, none of which holds
+both ends of the span, so the design is unchanged and W1, W4 and W6 stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - With 80% notches at the source the whole macro loses every pulse after the delimiter at
+       +10 dBm at tt, slow and fast, and at +5 dBm at fast. The pin's notch is 26 to 29% deep at
+       +10 dBm, FILT falls only from 0.42 to 0.28 V, and the delimiter draws AVG down by 8 to 23%
+       while the precharge follows the decaying peak hold. The model now takes the pin's notch from a
+       front run with the rail held, 27.1, 25.8 and 28.8% deep at +10 dBm at tt, slow and fast against
+       the macro's 27.1, 25.9 and 28.8%, and still decodes at tt and slow, because it does not follow
+       AVG down through the delimiter.
+     - None yet. AVG at 0.77 to 0.81 of FILT, half the comparator window and a precharge opened in a
+       notch each met one end of the span only (design failures notes). ENV's 0.2 V offset from the
+       clamp to VLDO makes the notch at FILT shallower still, so a fixed ratio cannot hold both the
+       25% notch at +10 dBm and the rise out of a 100% notch.
+     - ``make top_span`` (doc/top_span.rst); model_decode and model_pulse; top_span_80 in
+       signoff/pending
+   * - W4
+     - medium
+     - XMsw's source is ptap, so the precharge window shortens as the field rises.
+     - None yet in the circuit. The model's window now comes from a block run of five ptap levels
+       at each corner (47 us at -6 dBm and 31 us at +10 dBm at tt, 56 and 36 us at slow); at fast
+       the run's levels stay under the span, so the +10 dBm window there is extrapolated. The wake
+       case at slow and +10 dBm has not been run.
+     - the model bench's window run; model_agreement (met at every corner)
+   * - W6
+     - medium
+     - Notch edges up to the air interface's slowest give width errors and bit errors in the model.
+     - Not taken up; the edge curve is recorded again after the threshold change.
+     - doc/sweep edge tables (``make sweep``), not regenerated with the present model

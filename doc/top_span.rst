@@ -69,6 +69,13 @@ after the delimiter is lost. The delimiter itself comes out 8.8 to 10.2 us long 
 is not decoded there, and at slow it is the only symbol decoded. At 0 dBm the frame decodes with
 1.3 us of width error.
 
+The model bench's front run, which holds the rail through an 80% notch, gives the pin 27.1, 25.8
+and 28.8% deep at +10 dBm at tt, slow and fast (signoff sim of the model bench at each corner),
+within a tenth of a point of the depths measured here. The model still decodes this frame at tt and
+slow, because it does not follow AVG down through the delimiter, so model_decode and model_pulse do
+not yet measure it.
+
 The shallowest pin depth, 0.26 at slow, sets the demodulator-alone case that the threshold change
 is judged against: an RF peak of 2.14 V at the pin with that depth. The change itself is not in the
-design yet; the attempts so far are in the design failures notes.
+design yet. Four attempts on the demodulator alone are in the design failures notes, and the last
+one stays on a branch for the next change.

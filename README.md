@@ -6,8 +6,8 @@ which is clamped at 3.0 V and regulated to a 1.1 V baseband supply. A power-on r
 baseband, and an ASK demodulator turns the reader's PIE notches into a logic stream. A power-down pin
 stops the supply blocks, and the wake-up from it is defined. The demodulator is the macro's own
 technique: a separate single-stage rectifier, a divider that sets the envelope's fall time, an
-averaging node that is precharged from a peak hold on wake and for 20 to 25 us after it, and a
-comparator whose hysteresis is set by a steered share of its tail current.
+averaging node that is precharged from a peak hold on wake and for a window after it that shortens
+as the field rises, and a comparator whose hysteresis is set by a steered share of its tail current.
 
 ```
  50 ohm source --- match --+--> multiplier --> VRECT --+-- clamp
@@ -20,7 +20,7 @@ comparator whose hysteresis is set by a steered share of its tail current.
 
 ## Results
 
-The figures come from a clean-clone `.ci/run` of commit 8d35a93 on this machine (the "CI run"). The
+The figures come from a clean-clone `.ci/run` of commit d6f85bf on this machine (the "CI run"). The
 macro's rows simulate every block's schematic with the demodulator's layout, from Magic's extraction
 reduced as described below ("reduced"); the demodulator configuration's rows simulate the same
 reduced extraction. In that run the demodulator's configuration ended SIGNOFF PASS and the macro's
@@ -30,12 +30,12 @@ SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not me
 |---|---|---|---|---|
 | function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | CI run, reduced |
 | decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | CI run, reduced |
-| pulse_low: -6 dBm | 0.3 us | 0.101 us (tt 0.046, fast 0.075) | slow | CI run, reduced |
-| pulse_high: +10 dBm | 0.3 us | 0.111 us (tt 0.021, slow 0.075) | fast | CI run, reduced |
+| pulse_low: -6 dBm | 0.3 us | 0.105 us (tt 0.053, fast 0.075) | slow | CI run, reduced |
+| pulse_high: +10 dBm | 0.3 us | 0.106 us (tt 0.010, slow 0.089) | fast | CI run, reduced |
 | ldo_low, ldo_high | 5% | 2.43% at -6 dBm, 3.34% at +10 dBm | fast | CI run, reduced |
 | rail_high | 3.0 V | 2.894 V | slow | CI run, reduced |
 | wake_low, wake_high | 20 us | 9.22 us at -6 dBm, 9.76 us at +10 dBm | slow | CI run, reduced |
-| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 0 errors, 0.083 us | tt | CI run, reduced |
+| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 0 errors, 0.085 us | tt | CI run, reduced |
 | decode_sensitivity (stretch): -9 dBm | 0 | 0 errors | tt | CI run, reduced |
 | por_fieldon (stretch) | 25 us | 20.4 us | tt | CI run, reduced |
 | reference_startup, both cases | 10 us | 3.97 us (tt 2.12, slow 3.65) | fast | CI run, schematic |
@@ -44,16 +44,16 @@ SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not me
 | powerdown_current at the crossings | 300 nA | 145.6 nA, worst of 30 mismatch samples 160.7 nA | ff MOS, wcs passives, 70 C | `make crossings`, schematic (doc/crossings.rst) |
 | ldo_stability, worst of the rail from 1.5 to 3.0 V with and without the demodulator's 6.7 uA draw | 45 deg | 58.8 deg at a 3.0 V rail with the full draw (tt 62.3, fast 66.7) | slow | CI run, schematic |
 | ldo_mismatch, 30 samples | 5% | 0.849% | tt | CI run, schematic |
-| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.184 us | tt | CI run, demodulator alone, reduced |
+| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.173 us | tt | CI run, demodulator alone, reduced |
 | comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.2 to +5.2 mV, hysteresis 28.1 to 33.7 mV (3 sigma) | tt | CI run, schematic |
-| demod_frame (demodulator configuration) | 0.3 us | 0.184 us, 0 bit errors at every corner and both RF levels | slow, 2.4 V | CI run, reduced |
-| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.215 us | slow | CI run, reduced |
+| demod_frame (demodulator configuration) | 0.3 us | 0.187 us, 0 bit errors at every corner and both RF levels | slow, 2.4 V | CI run, reduced |
+| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.220 us | slow | CI run, reduced |
 | device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | CI run, reduced |
-| device_lv_* (own) | 1.65 V | 1.110 V (VLDO) | fast | CI run, reduced |
-| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO stays between -6.2 and +67 mV | slow | CI run, reduced |
+| device_lv_* (own) | 1.65 V | 1.111 V (VLDO) | fast | CI run, reduced |
+| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO stayed between -6.2 and +67 mV in the CI run of 8d35a93 | slow | CI run, reduced |
 | ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | CI run, schematic, not met |
-| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | tt 0 errors, 0.248 us; slow 0, 0.178 us; fast 2 errors, 3.1 us (80% notches lost from +5 dBm) | fast | CI run, model, not met at fast |
-| model_agreement | 0.1 us | tt 0.056 us, slow 0.047 us, fast 0.123 us | fast | CI run, model against the reduced extraction, not met at fast |
+| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | tt 0 errors, 0.210 us; slow 0, 0.184 us; fast 1 error, 3.1 us (an 80% notch lost at +5 dBm) | fast | CI run, model, not met at fast; the macro itself loses 80% notches at +10 dBm at every corner (doc/top_span.rst) |
+| model_agreement | 0.1 us | tt 0.039 us, slow 0.049 us, fast 0.045 us | slow | CI run, model against the reduced extraction |
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex,faults`
 of this layout passes the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction
@@ -104,7 +104,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | reference | ip/reference.spice | 22 | weak-inversion beta multiplier, VREF = Vsg(hv) - Vsg(lv), capacitive start-up kick held until ng and t are up |
 | ldo | ip/ldo.spice | 18 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider, VLDO pulled to VSS in power-down |
 | por | ip/por.spice | 22 | VLDO detector with hysteresis, current-into-capacitor delay, Schmitt trigger, PD pull-downs |
-| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held 20 to 25 us after reset by an RC on its switch's gate, steered-hysteresis OTA; drawn in layout/demod.tcl, simulated from its reduced extraction |
+| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate (31 to 56 us, shorter as the field rises, in the model's window run), steered-hysteresis OTA; drawn in layout/demod.tcl, simulated from its reduced extraction |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
 
 The bench's pi match has a series 76.4 nH inductor with a Q of 30 and a 0.255 pF load-side capacitor,
@@ -121,34 +121,33 @@ because a coarser step samples the carrier's peaks less well (design failures no
 time point is the floor. Without KLU, ngspice's default solver ran the decks that hold the extracted
 demodulator several times slower.
 
-Loading the devices takes nearly 90% of a frame, so its cost follows the device count, and the
+Loading the devices takes about 80% of a frame, so its cost follows the device count, and the
 carrier sets the number of time points. The figures below are CPU minutes of each ngspice process,
 read with ps every 15 s while the CI run went on (outside `.ci/run`, which records each configuration's
-total). In the CI run's first four minutes one scratch rf_decode run shared the machine.
+total). Nothing else ran on the machine during the CI run.
 
 | Bench | Runs | CPU minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 18.1 at -9 dBm, 24.8 to 25.0 at -6 dBm, 29.0 to 29.8 at +10 dBm | CI run |
-| wake_pulse | 1 | 14.3 | CI run |
-| fieldon | 1 | 9.8 | CI run |
-| demod_mc, demodulator alone, reduced | 8 samples | 3.9 to 4.5 | CI run |
-| demod_frame and demod_cw, reduced | 7 | 3.9 to 5.0 | CI run |
-| model bench (block runs and the demod_mc frame) | 3 corners | 6.8 to 8.1 (front 1.8 to 2.3, edges 1.2 to 1.6, transistor frame 3.8 to 4.2) | CI run |
-| device_voltages | 3 corners | 6.5 to 7.3 (the 15 us carrier deck 6.4 to 7.2) | CI run |
+| rf_decode | 7 | 19.9 at -9 dBm, 20.0 to 20.5 at -6 dBm, 23.8 to 24.8 at +10 dBm | CI run |
+| wake_pulse | 1 | 12.6 | CI run |
+| fieldon | 1 | 8.7 | CI run |
+| demod_mc, demodulator alone, reduced | 8 samples | 3.0 to 3.3 | CI run |
+| demod_frame and demod_cw, reduced | 7 | 2.7 to 3.4 | CI run |
+| model bench (block runs and the demod_mc frame) | 3 corners | 6.9 to 7.0 (front 2.2, edges 1.1, transistor frame 3.4) | CI run |
+| device_voltages | 3 corners | 6.1 to 6.2 (the 15 us carrier deck) | CI run |
 | startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run |
 | clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
 
-The CI run took 59.7 minutes of wall time and 332.0 CPU minutes (298.6 for the macro's configuration,
-33.4 for the demodulator's), over the 300 CPU minutes that the project allows, and the +10 dBm
-rf_decode runs came within 0.5 CPU minutes of the 30 allowed for one run, read every 15 s, so
-a run may have passed 30 by up to a quarter minute. Both are listed in
-signoff/pending. This machine is slower than the one of the earlier CI run of 8fa6708: the
-demodulator's configuration, whose circuits did not change, took 33.4 CPU minutes against 27.2, and
-every frame took about a fifth more. The device bench now wakes the macro under the carrier (about 14
-CPU minutes more than its 3 us deck) and the model bench runs in CI (about 22). `.ci/run` gives the
-demodulator's configuration a quarter of the cores and the macro's the rest, so no more ngspice runs
-than cores share the machine. `scripts/cpu_minutes.py` prints the CPU minutes of each configuration
-and the wall minutes of every run.
+The CI run took 49.9 minutes of wall time and 273.4 CPU minutes (250.3 for the macro's
+configuration, 23.1 for the demodulator's), inside the 300 CPU minutes that the project allows, and
+no run came above 24.8 CPU minutes against the 30 allowed for one run (read every 15 s, so up to a
+quarter minute more). Against the CI run of 8d35a93, which took 332.0, the reduction of the
+demodulator's extraction described above took 18% off the -6 and +10 dBm frames, 11 to 12% off
+wake_pulse and fieldon and a quarter off the demodulator's own frames; the -9 dBm frame took 19.9
+against 18.1. `.ci/run` gives the demodulator's configuration a quarter of the cores
+and the macro's the rest, so no more ngspice runs than cores share the machine.
+`scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every
+run.
 
 ## Running it
 
@@ -162,6 +161,7 @@ On a fresh machine with the kit at `$PDK_ROOT/ihp-sg13g2`, ngspice 45 and `signo
 make rf_decode      # the main bench, rf_decode at typical (three input levels, about 20 to 26 CPU minutes each)
 make test           # the tests of the measurement and reduction code (pytest)
 make extracted      # the demodulator's GDS from layout/demod.tcl, its extraction and the reduced netlist
+make top_span LABEL=name  # the macro at +10 dBm with 80% notches at every corner and at 0 and +5 dBm at fast (outside CI)
 ```
 
 `bash .ci/run` installs what it uses, runs the tests, runs `signoff run` on each configuration in
