@@ -481,8 +481,25 @@ Benches
 - **Precharge opened during a notch, fourth attempt.** XMfz, in series with XMsw and driven by the
   comparator's o2, opens the precharge while a notch is flagged, so AVG holds on XCavg. The shallow
   case then decoded at fast (0.095 us) but still lost the delimiter's end at tt (11.7 us) and slow
-  (8.8 us): AVG drifts to div2's notch level through XRavg, and with AVG at 0.81 of FILT the margin in
-  a 25% notch is about 5 mV at the start. demod_cw at slow widened to 0.330 us, over the 0.3 us
-  limit, because the rise out of a 100% notch crosses 0.81 of FILT late. The peak hold recharging
-  through the doubler's shared coupling capacitor is the likely cause, not yet probed. A fixed ratio cannot serve both cases with ENV's offset,
-  so none of the attempts is in the design; they stay on a branch for the next change.
+  (8.8 us). demod_cw at slow widened to 0.330 us, over the 0.3 us limit, against 0.280 us in the
+  third attempt. XMfz's gate on o2, which only XMl's 200 nA pulls up, is the likely cause.
+- **AVG short of its level at the first delimiter, fifth attempt (schematic).** With AVG at 0.84 of
+  FILT and a 50 kohm filter resistor the shallow case still lost the delimiter's first 4.5 us at
+  slow. A probe showed AVG at 0.289 V when the delimiter came, 2 us after RST_N in the demodulator's
+  short frame, against its 0.375 V level, because the precharge had not yet brought it up. In the
+  macro the first command comes 9.7 us or more after RST_N, so the shallow case now runs as
+  demod_top, whose delimiter falls 9.5 us after RST_N. demod_cw widened to 0.366 us.
+- **Both ends 0.3 us out, sixth attempt (schematic).** AVG at 0.81 of FILT, K at 1/12 and XMfz driven
+  by DOUT decoded demod_top at every corner, but its data pulses came out 0.3 us short (0.26 to
+  0.34 us of error), because the fall crosses near the bottom of a notch only 22% deep at FILT, and
+  demod_cw was 0.311 us wide, because the rise out of a 100% notch crosses 0.83 of FILT.
+- **Seventh attempt, not landed.** Halving XRf to 50 kohm lets FILT settle sooner after both edges,
+  which narrows both errors. On the reduced extraction the demodulator frames decode within 0.206 to
+  0.239 us, demod_cw within 0.298 us at slow and demod_top within 0.061 to 0.075 us at every corner
+  (signoff sim, branch threshold). DRC and LVS pass on its layout. The whole macro on it decodes the
+  rf_decode frame with 80% notches at +10 dBm at tt, slow and fast within 0.043 to 0.090 us, and at
+  0 and +5 dBm at fast within 0.166 and 0.090 us (``make top_span``), -6 dBm at slow within
+  0.155 us and +10 dBm with 100% notches at fast within 0.142 us (signoff sim). The wake-in-a-notch
+  case at +10 dBm on a 2.8 V rail decodes at tt but with 0.375 us of width error, and at slow its
+  operating point fails. It stays on that branch, because no clean-clone CI has run on it, demod_cw
+  keeps only 2 ns to its limit and the wake case is not met.

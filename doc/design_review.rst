@@ -331,8 +331,9 @@ Review of the top of the span
 -----------------------------
 
 The demodulator's findings of the same review were taken up next. We measured the failure in the
-whole macro first, then tried four threshold changes on the demodulator alone, none of which holds
-both ends of the span, so the design is unchanged and W1, W4 and W6 stay open.
+whole macro first, then tried seven threshold changes. The last one holds both ends of the span in
+the macro but not yet the wake case, and it has not been through CI, so the design is unchanged and
+W1, W4 and W6 stay open.
 
 .. list-table::
    :header-rows: 1
@@ -352,10 +353,11 @@ both ends of the span, so the design is unchanged and W1, W4 and W6 stay open.
        front run with the rail held, 27.1, 25.8 and 28.8% deep at +10 dBm at tt, slow and fast against
        the macro's 27.1, 25.9 and 28.8%, and still decodes at tt and slow, because it does not follow
        AVG down through the delimiter.
-     - None yet. AVG at 0.77 to 0.81 of FILT, half the comparator window and a precharge opened in a
-       notch each met one end of the span only (design failures notes). ENV's 0.2 V offset from the
-       clamp to VLDO makes the notch at FILT shallower still, so a fixed ratio cannot hold both the
-       25% notch at +10 dBm and the rise out of a 100% notch.
+     - Not in the design yet. Six attempts met one end of the span only. The seventh, on the branch
+       threshold, puts AVG at 0.81 of FILT with ptap matched to div2, halves the comparator's window,
+       halves the filter resistor and opens the precharge while DOUT flags a notch. The macro then
+       decodes every 80% frame at the top of the span within 0.166 us, but demod_cw keeps only 2 ns
+       to its limit and the wake-in-a-notch case at +10 dBm is not met (design failures notes).
      - ``make top_span`` (doc/top_span.rst); model_decode and model_pulse; top_span_80 in
        signoff/pending
    * - W4
@@ -363,8 +365,9 @@ both ends of the span, so the design is unchanged and W1, W4 and W6 stay open.
      - XMsw's source is ptap, so the precharge window shortens as the field rises.
      - None yet in the circuit. The model's window now comes from a block run of five ptap levels
        at each corner (47 us at -6 dBm and 31 us at +10 dBm at tt, 56 and 36 us at slow); at fast
-       the run's levels stay under the span, so the +10 dBm window there is extrapolated. The wake
-       case at slow and +10 dBm has not been run.
+       the run's levels stay under the span, so the +10 dBm window there is extrapolated. On the
+       seventh threshold attempt the wake case at +10 dBm on a 2.8 V rail decodes at tt with
+       0.375 us of width error, and at slow its operating point fails (signoff sim).
      - the model bench's window run; model_agreement (met at every corner)
    * - W6
      - medium

@@ -77,5 +77,52 @@ not yet measure it.
 
 The shallowest pin depth, 0.26 at slow, sets the demodulator-alone case that the threshold change
 is judged against: an RF peak of 2.14 V at the pin with that depth. The change itself is not in the
-design yet. Four attempts on the demodulator alone are in the design failures notes, and the last
-one stays on a branch for the next change.
+design yet. Seven attempts are in the design failures notes.
+
+Seventh threshold attempt
+-------------------------
+
+``doc/top_span/second_threshold.txt`` on the branch ``threshold`` holds the same runs on the seventh
+attempt: AVG at 0.81 of FILT (XRb 28.5 kohm, XRc 121.5 kohm), ptap at 0.225 of the peak, the
+comparator's window halved (XMh at half a finger), a 50 kohm filter resistor, and XMfz, driven by
+DOUT, which opens the precharge while a notch is flagged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, power
+     - Bit errors
+     - Width error (us)
+     - FILT carrier, data-0 (V)
+     - AVG carrier, data-0 (V)
+   * - tt, +10 dBm
+     - 0
+     - 0.065
+     - 0.423, 0.286
+     - 0.358, 0.336
+   * - slow, +10 dBm
+     - 0
+     - 0.043
+     - 0.418, 0.285
+     - 0.344, 0.330
+   * - fast, +10 dBm
+     - 0
+     - 0.090
+     - 0.422, 0.281
+     - 0.364, 0.339
+   * - fast, +5 dBm
+     - 0
+     - 0.090
+     - 0.355, 0.237
+     - 0.308, 0.284
+   * - fast, 0 dBm
+     - 0
+     - 0.166
+     - 0.309, 0.174
+     - 0.270, 0.240
+
+AVG now sits 45 to 66 mV above FILT's data-0 level, where it sat 2 to 34 mV below it at +5 and
++10 dBm. The pin's
+depth is unchanged, as the multiplier and clamp set it. The attempt is not in the design, because no
+clean-clone CI has run on it and the wake-in-a-notch case at +10 dBm is not met (design failures
+notes).
