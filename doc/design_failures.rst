@@ -502,4 +502,22 @@ Benches
   0.155 us and +10 dBm with 100% notches at fast within 0.142 us (signoff sim). The wake-in-a-notch
   case at +10 dBm on a 2.8 V rail decodes at tt but with 0.375 us of width error, and at slow its
   operating point fails. It stays on that branch, because no clean-clone CI has run on it, demod_cw
-  keeps only 2 ns to its limit and the wake case is not met.
+  keeps only 2 ns to its limit and the wake case is not met.- **quiescent found no way through its start at slow.** While the new reduction was checked, the
+  quiescent bench stopped at slow with "timestep too small" on the multiplier's isolbox diode at
+  14 us, and it did so on the previous reduced netlist too. Its row is stated at typical only, where
+  it runs, so the slow case is not mended.
+- **The probe's measurements failed at the end of the run.** ngspice runs .meas lines once more when
+  the deck ends, and then on the linearized plot, which lacks v(rf). The rf_decode deck returns to
+  the full-resolution plot (setplot tran1) before it ends.
+- **The window run's first levels missed the top of the span.** Peak holds started at 1.2 to 3.0 V
+  let go at ptap 0.055 to 0.29 V, short of the +10 dBm level, because they decay with about 47 us
+  while the switch holds on for 25 to 60 us. Starts of 1.7 to 3.3 V reach 0.093 to 0.375 V at tt.
+  At fast the windows run some 55 us and the levels still stay under 0.13 V, so the +10 dBm window
+  there is extrapolated.
+- **Window columns collided.** measure.load_table keeps what follows a name's last dot, so
+  v(x1.ptap) and v(x2.ptap) read as one column. The window deck writes flat names.
+- **The model's pin sits low at mid depths.** A scratch run of the front deck with 50% notches at tt gave the pin 0.78,
+  0.87 and 0.86 of the carrier at -6, 0 and +10 dBm, where the straight line through zero, the 80%
+  notch and the carrier gives 0.57, 0.70 and 0.83. It only moves where FILT crosses during a notch
+  edge, about 70 ns an edge at 0.2 us edges, and is not mended; a measured 50% point in the front run
+  would cost about 0.6 CPU minutes a corner.

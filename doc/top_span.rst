@@ -3,8 +3,8 @@ Demodulator at the top of the span
 
 The whole macro decodes the rf_decode frame with 80% notches at the source, at +10 dBm at tt, slow
 and fast and at 0 and +5 dBm at fast (``make top_span LABEL=...``, five rf_decode runs side by side,
-outside CI). The rf_decode deck reads the pin's carrier peak under carrier and at the bottom of the
-delimiter and of the first data-0 notch, and ENV, FILT and AVG in the same windows, so the depth at
+outside CI). The rf_decode deck reads the pin's carrier peak (the highest v(rf) in the window)
+under carrier and at the bottom of the delimiter and of the first data-0 notch, and ENV, FILT and AVG in the same windows, so the depth at
 the pin is measured, not assumed. Each record is a text table in ``doc/top_span/`` with the command
 that made it.
 
@@ -71,7 +71,8 @@ is not decoded there, and at slow it is the only symbol decoded. At 0 dBm the fr
 
 The model bench's front run, which holds the rail through an 80% notch, gives the pin 27.1, 25.8
 and 28.8% deep at +10 dBm at tt, slow and fast (signoff sim of the model bench at each corner),
-within a tenth of a point of the depths measured here. The model still decodes this frame at tt and
+within a tenth of a point of the depths measured here, although it takes half the peak-to-peak
+swing where this deck takes the highest value. The model still decodes this frame at tt and
 slow, because it does not follow AVG down through the delimiter, so model_decode and model_pulse do
 not yet measure it.
 

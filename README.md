@@ -68,11 +68,12 @@ fingers and parallel MIM capacitors into one device each, and cuts each resistor
 of one and of two segments at each end and one piece between, so the averaging resistor's 90
 segments become 5. One wiring capacitor on a merged node is shared between its piece's ends by
 position, and a coupling under 0.1 fF between two nets goes to ground at both ends (709 of 981,
-9 fF of 2550 fF). That leaves 22 MOS, 28 rhigh and 516 capacitors. The demodulator frame at tt
-took 215 s on it against 248 s with the chains cut as before (both on a machine shared with other
-runs). `make reduction` runs the demodulator frame at a corner on both
-netlists and compares DOUT edge by edge; at tt on this layout the largest difference was 1.1 ns at
-an RF peak of 1.1 V and 4.5 ns at 2.4 V. The comparator bench alone keeps the comparator's schematic.
+9 fF of 2550 fF). That leaves 22 MOS, 28 rhigh and 516 capacitors. `make reduction` runs the
+demodulator frame at a corner on both netlists and compares DOUT edge by edge. At tt on this layout
+its Magic runs against the reduced netlist gave a largest difference of 1.1 ns at an RF peak of
+1.1 V and 4.5 ns at 2.4 V, where the reduced half was run again after the chains were cut to five
+pieces. That reduced half took 215 s against 248 s with the chains cut as before, both on a machine
+shared with other runs. The comparator bench alone keeps the comparator's schematic.
 
 ![demodulator layout](doc/demod_layout.png)
 
@@ -104,7 +105,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | reference | ip/reference.spice | 22 | weak-inversion beta multiplier, VREF = Vsg(hv) - Vsg(lv), capacitive start-up kick held until ng and t are up |
 | ldo | ip/ldo.spice | 18 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider, VLDO pulled to VSS in power-down |
 | por | ip/por.spice | 22 | VLDO detector with hysteresis, current-into-capacitor delay, Schmitt trigger, PD pull-downs |
-| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate (31 to 56 us, shorter as the field rises, in the model's window run), steered-hysteresis OTA; drawn in layout/demod.tcl, simulated from its reduced extraction |
+| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate (31 to 56 us from +10 to -6 dBm in the model bench's window run of the CI run, shorter as the field rises; at fast the +10 dBm window is extrapolated), steered-hysteresis OTA; drawn in layout/demod.tcl, simulated from its reduced extraction |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
 
 The bench's pi match has a series 76.4 nH inductor with a Q of 30 and a 0.255 pF load-side capacitor,
@@ -133,10 +134,11 @@ total). Nothing else ran on the machine during the CI run.
 | fieldon | 1 | 8.7 | CI run |
 | demod_mc, demodulator alone, reduced | 8 samples | 3.0 to 3.3 | CI run |
 | demod_frame and demod_cw, reduced | 7 | 2.7 to 3.4 | CI run |
-| model bench (block runs and the demod_mc frame) | 3 corners | 6.9 to 7.0 (front 2.2, edges 1.1, transistor frame 3.4) | CI run |
+| model bench (block runs and the demod_mc frame) | 3 corners | 6.9 to 7.0 (front 2.2, edges 1.1, window 0.04 to 0.06, transistor frame 3.4) | CI run |
 | device_voltages | 3 corners | 6.1 to 6.2 (the 15 us carrier deck) | CI run |
 | startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run |
 | clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
+| top_span, five rf_decode runs with 80% notches (outside CI) | 5 | 26.3 to 29.1 (ngspice's analysis time, 11 runs sharing the 8 cores, reduction before the five-piece chains) | `make top_span LABEL=first_threshold` |
 
 The CI run took 49.9 minutes of wall time and 273.4 CPU minutes (250.3 for the macro's
 configuration, 23.1 for the demodulator's), inside the 300 CPU minutes that the project allows, and
