@@ -143,7 +143,9 @@ total). Nothing else ran on the machine during the CI run.
 The CI run took 49.9 minutes of wall time and 273.4 CPU minutes (250.3 for the macro's
 configuration, 23.1 for the demodulator's), inside the 300 CPU minutes that the project allows, and
 no run came above 24.8 CPU minutes against the 30 allowed for one run (read every 15 s, so up to a
-quarter minute more). Against the CI run of 8d35a93, which took 332.0, the reduction of the
+quarter minute more). A second clean-clone run of the same code (7c2e57f) took 307.9 CPU minutes in
+56.6 minutes, every frame about a tenth slower (rf_decode at +10 dBm 26.1 to 26.6), so the budget
+is not held with margin; it is listed in signoff/pending. Against the CI run of 8d35a93, which took 332.0, the reduction of the
 demodulator's extraction described above took 18% off the -6 and +10 dBm frames, 11 to 12% off
 wake_pulse and fieldon and a quarter off the demodulator's own frames; the -9 dBm frame took 19.9
 against 18.1. `.ci/run` gives the demodulator's configuration a quarter of the cores
