@@ -19,7 +19,7 @@ Xdemod rf vldo ib rst_n dout 0 demod
 * LONG-CW LEVEL
 * AVG settles at the mean of div2 after several of its 100 us time constants, so the level is taken from div2 under CW.
 save v(xdemod.div2)
-tran 5n 2u 0 100p
+tran 5n 2u 0 150p
 meas tran div2_cw avg v(xdemod.div2) from=1.2u to=2u
 echo "avg_start_v = $&div2_cw"
 alterparam avg0 = $&div2_cw
@@ -27,7 +27,7 @@ reset
 
 * FRAME
 save v(notch) v(dout) v(rst_n) v(vldo)
-tran 5n 37u 0 100p
+tran 5n 37u 0 150p
 linearize v(notch) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames

@@ -459,6 +459,15 @@ Benches
   corner at 0 and 70 C.
   The clean-clone CI run of d6f85bf then took 273.4 CPU minutes in 49.9 minutes of wall time, with
   no run above 24.8.
+- **CI over its CPU budget on a slower machine (fifth attempt).** A second clean-clone run of the same
+  code took 307.9 CPU minutes. Eight runs of a 2 us rf_decode slice at once took 34.4 to 37.3 CPU
+  seconds against 33.3 for one alone, so the machine itself ran about a tenth slower that day.
+  The seven locked frame runs are held at 100 ps because of the match and the multiplier, so the
+  benches of the demodulator alone moved to a 150 ps step. Against 100 ps, the demodulator frame at
+  slow with a 1.1 V peak and at fast with 2.4 V moved no DOUT edge by more than 0.36 ns and took a
+  third less CPU time, and ENV and FILT in a 4 us slice stayed within 0.25% of a 45 ps run. At 200 ps
+  the frames took half the time but moved DOUT edges by up to 0.9 ns and ENV by 1%, which the
+  benches do not use.
 - **AVG at 0.8 of FILT, first threshold attempt.** To trip on a notch 26% deep at the pin, FILT was
   lowered to 0.25 of ENV with AVG's tap kept at 0.2 (XRa 375 kohm, XRb 25 kohm, drawn with two half
   units). The demodulator frame widened every pulse, by 0.4 us at an RF peak of 1.1 V at every corner

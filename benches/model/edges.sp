@@ -26,7 +26,7 @@ Xdout_load dout vldo 0 logic_load
 
 .control
 save v(notch) v(xdemod.env) v(xdemod.filt) v(xdemod.peak)
-tran 5n 13u 0 100p
+tran 5n 13u 0 150p
 meas tran env_c avg v(xdemod.env) from=5u to=5.3u
 meas tran filt_c avg v(xdemod.filt) from=5u to=5.3u
 meas tran env_80 avg v(xdemod.env) from=7u to=7.3u

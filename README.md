@@ -113,9 +113,10 @@ tuned at typical and -6 dBm for the most multiplier current, again after the dem
 
 ## Simulation cost
 
-Every frame bench integrates with the trapezoidal rule, reltol 3e-3, trtol 10, KLU and a 100 ps step
-limit, about 10 points a carrier cycle (benches/parts/step.inc). Against a 45 ps run, 100 ps moved no
-DOUT edge of a demodulator frame at tt by more than 0.07 ns. In a 3 us slice of rf_decode at tt and
+Every frame bench integrates with the trapezoidal rule, reltol 3e-3, trtol 10 and KLU
+(benches/parts/step.inc). The macro's benches limit the step to 100 ps, about 10 points a carrier
+cycle, and the benches of the demodulator alone to 150 ps, which moved no DOUT edge of a demodulator
+frame at slow or fast by more than 0.36 ns against 100 ps. In a 3 us slice of rf_decode at tt and
 -6 dBm, from the start of the frame, FILT and ENV read 5 to 6% low against 45 ps, and 4% low at 90 ps,
 because a coarser step samples the carrier's peaks less well (design failures notes). reltol 3e-3 took
 11% fewer Newton iterations than 1e-3. Looser settings saved under 2% more, so about 3.3 iterations a
