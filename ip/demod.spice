@@ -17,8 +17,8 @@ XCe env vss cap_cmim w=3.2u l=3.2u                                      ; 15 fF,
 
 * DIVIDER AND CARRIER FILTER
 XRa env div1 vss rhigh w=0.5u l=118.5u                                  ; 350 kohm, 0.5 Mohm in all, so ENV falls fast enough at slow with the clamp on VLDO
-XRb div1 div2 vss rhigh w=0.5u l=16.9u                                  ; 50 kohm, div2 at 2/3 of div1
-XRc div2 vss vss rhigh w=0.5u l=33.8u                                   ; 100 kohm, div1 at 0.3 of env
+XRb div1 div2 vss rhigh w=0.5u l=9.64u                                  ; 28.5 kohm, div2 at 0.81 of div1, so a notch 26% deep at the pin still trips
+XRc div2 vss vss rhigh w=0.5u l=41.1u                                   ; 121.5 kohm, div1 at 0.3 of env
 XRf div1 filt vss rhigh w=0.5u l=34u                                    ; 100 kohm, carrier filter with the pair's gate
 
 * AVERAGING NODE
@@ -33,15 +33,16 @@ XCavg avg vss cap_cmim w=40.8u l=40.8u                                  ; 2.5 pF
 * reset that ends inside a notch, while the carrier is still building up, leaves no stale level on AVG.
 XD3 peak peak ac peak sg13_hv_pmos w=0.4u l=0.4u ad=0.14p as=0.14p pd=1.48u ps=1.48u ; XD2 scaled to its load, so peak and env drop alike
 XCpk peak vss cap_cmim w=81.6u l=81.6u                                  ; 10 pF, holds through a 12.5 us delimiter
-XRp1 peak ptap vss rhigh w=0.5u l=1156u                                 ; 3.42 Mohm, 40 us hold with XCpk
-XRp2 ptap vss vss rhigh w=0.5u l=288u                                   ; 854 kohm, ptap at 0.2 of the peak, the level AVG settles at under CW
-XMsw avg pre ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long L for low leakage onto avg
+XRp1 peak ptap vss rhigh w=0.5u l=1119.2u                               ; 3.31 Mohm, 40 us hold with XCpk
+XRp2 ptap vss vss rhigh w=0.5u l=325u                                   ; 961 kohm, ptap at 0.225 of the peak, which sits 8% above ENV, so ptap meets div2 under CW
+XMsw avg pre sw vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; long L for low leakage onto avg
+XMfz sw carrier ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens while a notch is flagged, so AVG does not follow the peak hold down through a delimiter
 XMrp pre rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds pre at VLDO during reset against XRt's 81 nA
 XRt pre vss vss rhigh w=0.5u l=4598u                                    ; 13.6 Mohm, 34 us with XCt; fits above XCpk as 88 short segments
 XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre reaches XMsw's turn-off near 0.6 V 20 to 25 us after RST_N
 
 * COMPARATOR
-Xcmp avg filt notch vldo ib vss demod_comparator
+Xcmp avg filt notch carrier vldo ib vss demod_comparator
 
 * OUTPUT
 * DOUT is the NAND of the notch flag and RST_N, so it stays at 1 during reset.
@@ -51,14 +52,15 @@ XMon1 dout notch mid vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=
 XMon2 mid rst_n vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; as XMon1
 .ends demod
 
-.subckt demod_comparator inp inn out vldo ib vss
+.subckt demod_comparator inp inn out o2 vldo ib vss
 
 * BIAS
-* Every PMOS current source below is built from the 1.8u x 2u finger of XMb to keep its ratio at every corner.
+* Every PMOS current source below but XMh is built from the 1.8u x 2u finger of XMb to keep its ratio at every corner.
+* XMh is half a finger wide, and its share of the tail moves a little with the kit's width effect.
 * The finger is wide because the extracted netlist holds one device for each finger.
 XMb ib ib vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u         ; 200 nA from the reference, 2 fingers
 XMt tail ib vldo vldo sg13_lv_pmos w=10.8u l=2u ng=6 ad=3.67p as=3.67p pd=22.28u ps=22.28u   ; 600 nA tail, 0.13 V headroom at ss
-XMh hyst ib vldo vldo sg13_lv_pmos w=1.8u l=2u ng=1 ad=0.61p as=0.61p pd=4.28u ps=4.28u       ; K = 1/6 of the tail sets the window
+XMh hyst ib vldo vldo sg13_lv_pmos w=0.9u l=2u ng=1 ad=0.31p as=0.31p pd=2.48u ps=2.48u       ; K = 1/12 of the tail, a window near 18 mV, so FILT clears it at -6 dBm with AVG at 0.81
 XMl o2 ib vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22p pd=7.88u ps=7.88u         ; 200 nA pull-up for o2
 
 * INPUT PAIR

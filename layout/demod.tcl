@@ -85,8 +85,11 @@ proc mos {name kind w l nf x strips gates} {
     set step [expr {$l + 0.38}]
     place $name $kind $x 0 w $w l $l nf $nf guard 0 topc 0 botc 1 \
         viasrc 0 viadrn 0 viagate 0 doports 0
+    # A strip whose net starts with an underscore joins two fingers in series and stays unrouted.
     for {set k 0} {$k <= $nf} {incr k} {
-        drop [lindex $strips $k] [expr {$x + ($k - $nf / 2.0) * $step}] 0.095 upper {0.26 0.3}
+        set net [lindex $strips $k]
+        if {[string index $net 0] eq "_"} { continue }
+        drop $net [expr {$x + ($k - $nf / 2.0) * $step}] 0.095 upper {0.26 0.3}
     }
     # Without a top gate contact the generator centres the device 0.095 um above the origin.
     set y [expr {-($w / 2.0 + 0.125)}]
@@ -138,7 +141,8 @@ proc alternate {even odd nf} {
 }
 
 # K MIRROR AND PMOS SWITCHES
-# XMt is split around XMb and XMh so the three share one centroid; every finger is 1.8/2.
+# XMt is split around XMb and XMh so the three share one centroid; every finger is 1.8/2 but
+# XMh's, which is 0.9/2.
 # XMl sits at the end nearest the output stage. Dummies (D...) have every terminal on one
 # net. XMsa and XMsb share their source diffusion.
 set cursor 0.0
@@ -146,7 +150,7 @@ set group [row [list \
     [list DK1 sg13_lv_pmos 1.8 2 1 {vldo vldo} {vldo}] \
     [list XMt_a sg13_lv_pmos 1.8 2 3 [alternate tail vldo 3] [repeat ib 3]] \
     [list XMb sg13_lv_pmos 1.8 2 2 [alternate ib vldo 2] [repeat ib 2]] \
-    [list XMh sg13_lv_pmos 1.8 2 1 [alternate hyst vldo 1] [repeat ib 1]] \
+    [list XMh sg13_lv_pmos 0.9 2 1 [alternate hyst vldo 1] [repeat ib 1]] \
     [list XMt_b sg13_lv_pmos 1.8 2 3 [alternate tail vldo 3] [repeat ib 3]] \
     [list XMl sg13_lv_pmos 1.8 2 2 [alternate o2 vldo 2] [repeat ib 2]] \
     [list DK2 sg13_lv_pmos 1.8 2 1 {vldo vldo} {vldo}] \
@@ -159,21 +163,22 @@ rect nwell [expr {$left - 0.8}] -5.0 [expr {$right + 0.8}] 2.0
 taps vldo nsd nsc [expr {$left - 0.3}] [expr {$right + 0.3}]
 
 # NMOS OF THE OUTPUT STAGE AND PRECHARGE SWITCH
-# Next to XMl, so o2 stays short: XMl pulls it up with only 200 nA.
+# Next to XMl, so o2 stays short: XMl pulls it up with only 200 nA. XMsw and XMfz share their
+# middle diffusion.
 set cursor [expr {$cursor + 4.0}]
 set group [row [list \
     [list XMn sg13_lv_nmos 2 0.3 1 {o2 vss} {o1}] \
     [list XMin sg13_lv_nmos 0.5 0.2 1 {notch vss} {o2}] \
     [list XMon sg13_lv_nmos 1 0.2 2 {dout mid vss} {notch rst_n}] \
-    [list XMsw sg13_lv_nmos 0.5 1 1 {avg ptap} {pre}]]]
+    [list XMsw sg13_lv_nmos 0.5 1 2 {avg _sw ptap} {pre o2}]]]
 lassign $group left right
 taps vss psd psc [expr {$left - 0.3}] [expr {$right + 0.3}]
 
 # INPUT PAIR
 # ABBA on one diffusion: XM1 takes the outer gates, XM2 the inner ones, tail in between.
-# The gap is 2.48 um over the usual 4 um, the place of a reset inverter's NMOS that the precharge
-# timer made redundant, which keeps every later group and riser at its x.
-set cursor [expr {$cursor + 6.48}]
+# The gap is 1.1 um over the usual 4 um, what XMfz's finger left of a reset inverter's place, which
+# keeps every later group and riser at its x.
+set cursor [expr {$cursor + 5.1}]
 set group [row [list \
     [list DP1 sg13_lv_pmos 3 3 1 {tail tail} {tail}] \
     [list XM12 sg13_lv_pmos 3 3 4 {x1 tail o1 tail x1} {avg filt filt avg}] \
@@ -255,18 +260,20 @@ terminal avg $x0 $y0 89 150
 
 # PEAK-HOLD DIVIDER
 set x0 233.0
-resistor XRp1 $x0 $y0 0 8 144.5
-resistor XRp2 $x0 $y0 8 2 144
-meander $x0 $y0 0 8 144.5
-link $x0 $y0 7 8 bottom 144.5
-link $x0 $y0 8 9 top 144
-terminal peak $x0 $y0 0 144.5
-terminal ptap $x0 $y0 7 144.5
-terminal vss $x0 $y0 9 144
+resistor XRp1 $x0 $y0 0 8 139.9
+resistor XRp2 $x0 $y0 8 2 162.5
+meander $x0 $y0 0 8 139.9
+link $x0 $y0 7 8 bottom 139.9
+link $x0 $y0 8 9 top 162.5
+terminal peak $x0 $y0 0 139.9
+terminal ptap $x0 $y0 7 139.9
+terminal vss $x0 $y0 9 162.5
 
 # DIVIDER AND FILTER ARRAY
-# Slots: XRa 0-6, XRb 7, XRf 8-9, XRc 10-11, with a dummy tied to vss at each end. div1 is
-# the top link of slots 6 to 8, and div2 reaches the global bus from slots 7 and 10.
+# Slots: XRa 0-6, XRb 7, XRf 8-9, XRc 10-11, with a dummy tied to vss at each end. XRb is a
+# shorter segment on y0, and metal1 runs up from its top head to div1, the top link of slots 6
+# to 8. XRc's two segments stand taller than the rest. div2 reaches the global bus from slots 7
+# and 10.
 set x0 247.0
 resistor DR1 $x0 $y0 -1 1 16.9
 resistor DR2 $x0 $y0 12 1 16.9
@@ -275,18 +282,20 @@ foreach slot {-1 12} {
     terminal vss $x0 $y0 $slot 16.9 top
 }
 resistor XRa $x0 $y0 0 7 16.93
-resistor XRb $x0 $y0 7 1 16.9
+resistor XRb $x0 $y0 7 1 9.64
 resistor XRf $x0 $y0 8 2 17
-resistor XRc $x0 $y0 10 2 16.9
+resistor XRc $x0 $y0 10 2 20.55
 meander $x0 $y0 0 7 16.93
 rect metal1 [expr {$x0 + 6 * 0.98 - 0.23}] [expr {$y0 + 16.9 + 0.41}] [expr {$x0 + 8 * 0.98 + 0.23}] [expr {$y0 + 17 + 0.71}]
+lassign [head $x0 $y0 7 top 9.64] x7 y7
+rect metal1 [expr {$x7 - 0.15}] [expr {$y7 - 0.15}] [expr {$x7 + 0.15}] [expr {$y0 + 17 + 0.71}]
 link $x0 $y0 8 9 bottom 17
-link $x0 $y0 10 11 top 16.9
+link $x0 $y0 10 11 top 20.55
 terminal env $x0 $y0 0 16.93
-terminal div2 $x0 $y0 7 16.9
+terminal div2 $x0 $y0 7 9.64
 terminal filt $x0 $y0 9 17 top
-terminal div2 $x0 $y0 10 16.9
-terminal vss $x0 $y0 11 16.9
+terminal div2 $x0 $y0 10 20.55
+terminal vss $x0 $y0 11 20.55
 
 # CAPACITORS
 # Units of at most 30 um. The bottom plate is one metal5 sheet. A TopMetal1 strip below
