@@ -61,10 +61,14 @@ RF_DECODE = Frame("rf_decode", 2.0, 21.5, ("data0", "rtcal", "data1", "data0"), 
 # demod_alone: the demodulator alone on a DC-fed VLDO; RST_N rises at 5 us, the delimiter falls at 7 us
 DEMOD_ALONE = Frame("demod_alone", 0.0, 7.0, ("data0", "data1"), 37.0)
 
+# demod_top: the demodulator alone as the macro meets its first command, the delimiter 9.5 us after
+# RST_N, the least that the macro's wake-up leaves before its 19.5 us (9.76 us to RST_N at slow)
+DEMOD_TOP = Frame("demod_top", 0.0, 14.5, ("data0", "data1"), 44.5)
+
 # wake_pulse: RST_N rises inside a delimiter that began before it, and the next command must decode
 WAKE_PULSE = Frame("wake_pulse", 0.5, 19.0, ("data0", "data1"), 48.0, lead=((3.0, DELIMITER_US),))
 
-FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_ALONE, WAKE_PULSE)}
+FRAMES = {frame.name: frame for frame in (RF_DECODE, DEMOD_ALONE, DEMOD_TOP, WAKE_PULSE)}
 
 
 def edge_length(edge_10_90_us):

@@ -21,13 +21,14 @@ MIN_ROWS = 100
 
 # frame that each bench sends
 BENCH_FRAMES = {"rf_decode": "rf_decode", "demod_mc": "demod_alone", "demod_frame": "demod_alone",
-                "demod_cw": "demod_alone", "wake_pulse": "wake_pulse"}
+                "demod_cw": "demod_alone", "demod_top": "demod_top", "wake_pulse": "wake_pulse"}
 
 COLUMNS = {
     "rf_decode": ("notch", "pdwave", "dout", "rst_n", "vldo", "vrect"),
     "demod_mc": ("notch", "dout", "rst_n", "vldo"),
     "demod_frame": ("notch", "dout", "rst_n", "vldo"),
     "demod_cw": ("notch", "dout", "rst_n", "vldo"),
+    "demod_top": ("notch", "dout", "rst_n", "vldo"),
     "wake_pulse": ("notch", "dout", "rst_n", "vldo"),
     "fieldon": ("rst_n", "vldo", "vrect"),
 }
