@@ -26,8 +26,7 @@ Vinn inn 0 PWL(0 {filt_low_max} 10u {filt_low_max} 20u {avg_low+span} 120u {avg_
 + 440u {filt_high_min} 450u {avg_high-span} 550u {avg_high+span} 560u {filt_high_max} 600u {filt_high_max})
 
 * DEVICE UNDER TEST
-Xdut inp inn out o2 vldo ib 0 demod_comparator
-Xo2_load 0 o2 0 0 sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; XMfz's gate, o2's load in the demodulator
+Xdut inp inn out vldo ib 0 demod_comparator
 
 * LOAD
 * One input of the DOUT gate inside demod

@@ -19,7 +19,7 @@ XCe env vss cap_cmim w=3.2u l=3.2u                                      ; 15 fF,
 XRa env div1 vss rhigh w=0.5u l=118.5u                                  ; 350 kohm, 0.5 Mohm in all, so ENV falls fast enough at slow with the clamp on VLDO
 XRb div1 div2 vss rhigh w=0.5u l=9.64u                                  ; 28.5 kohm, div2 at 0.81 of div1, so a notch 25% deep at the pin still trips
 XRc div2 vss vss rhigh w=0.5u l=41.1u                                   ; 121.5 kohm, div1 at 0.3 of env
-XRf div1 filt vss rhigh w=0.5u l=34u                                    ; 100 kohm, carrier filter with the pair's gate
+XRf div1 filt vss rhigh w=0.5u l=17u                                    ; 50 kohm, carrier filter with the pair's gate, fast enough that FILT settles soon after a notch edge
 
 * AVERAGING NODE
 * 40 Mohm and 2.5 pF keep the precharge through ptap fast. A 20 Mohm, 5 pF version lost data-0 in the
@@ -36,13 +36,13 @@ XCpk peak vss cap_cmim w=81.6u l=81.6u                                  ; 10 pF,
 XRp1 peak ptap vss rhigh w=0.5u l=1119.2u                               ; 3.31 Mohm, 40 us hold with XCpk
 XRp2 ptap vss vss rhigh w=0.5u l=325u                                   ; 961 kohm, ptap at 0.225 of the peak, which sits 8% above ENV, so ptap meets div2 under CW
 XMsw avg pre sw vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; long L for low leakage onto avg
-XMfz sw dout ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens while a notch is flagged, so AVG does not follow the peak hold down through a delimiter
+XMfz sw dout ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens while DOUT flags a notch, so AVG does not follow the peak hold down through a delimiter
 XMrp pre rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds pre at VLDO during reset against XRt's 81 nA
 XRt pre vss vss rhigh w=0.5u l=4598u                                    ; 13.6 Mohm, 34 us with XCt; fits above XCpk as 88 short segments
 XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre reaches XMsw's turn-off near 0.6 V 20 to 25 us after RST_N
 
 * COMPARATOR
-Xcmp avg filt notch carrier vldo ib vss demod_comparator
+Xcmp avg filt notch vldo ib vss demod_comparator
 
 * OUTPUT
 * DOUT is the NAND of the notch flag and RST_N, so it stays at 1 during reset.
@@ -52,7 +52,7 @@ XMon1 dout notch mid vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=
 XMon2 mid rst_n vss vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u    ; as XMon1
 .ends demod
 
-.subckt demod_comparator inp inn out o2 vldo ib vss
+.subckt demod_comparator inp inn out vldo ib vss
 
 * BIAS
 * Every PMOS current source below but XMh is built from the 1.8u x 2u finger of XMb to keep its ratio at every corner.

@@ -37,7 +37,7 @@ proc place {name kind x y args} {
 # well taps) and above that again for the passives. x1 and o1 run between supply tracks,
 # away from the logic nets.
 set nets(upper) {vldo x1 vss o1 tail hyst ib o2 notch mid dout pre avg ptap}
-set nets(lower) {vldo x1 vss o1 ib tail avg filt o2 notch rst_n pre}
+set nets(lower) {vldo x1 vss o1 ib tail avg filt o2 notch rst_n pre dout}
 set nets(global) {vss avg div2 filt ptap peak env ac vldo pre}
 set base(upper) 4.0
 set base(lower) -6.0
@@ -170,7 +170,7 @@ set group [row [list \
     [list XMn sg13_lv_nmos 2 0.3 1 {o2 vss} {o1}] \
     [list XMin sg13_lv_nmos 0.5 0.2 1 {notch vss} {o2}] \
     [list XMon sg13_lv_nmos 1 0.2 2 {dout mid vss} {notch rst_n}] \
-    [list XMsw sg13_lv_nmos 0.5 1 2 {avg _sw ptap} {pre o2}]]]
+    [list XMsw sg13_lv_nmos 0.5 1 2 {avg _sw ptap} {pre dout}]]]
 lassign $group left right
 taps vss psd psc [expr {$left - 0.3}] [expr {$right + 0.3}]
 
@@ -212,6 +212,7 @@ foreach {net x buses} {
     tail 92.9 {lower upper}
     vss 102.9 {lower upper global}
     x1 124.4 {lower upper}
+    dout 54.9 {lower upper}
 } {
     column $net $x {*}$buses
 }
@@ -270,30 +271,30 @@ terminal ptap $x0 $y0 7 139.9
 terminal vss $x0 $y0 9 162.5
 
 # DIVIDER AND FILTER ARRAY
-# Slots: XRa 0-6, XRb 7, XRf 8-9, XRc 10-11, with a dummy tied to vss at each end. XRb is a
-# shorter segment on y0, and metal1 runs up from its top head to div1, the top link of slots 6
-# to 8. XRc's two segments stand taller than the rest. div2 reaches the global bus from slots 7
-# and 10.
+# Slots: XRa 0-6, XRb 7, XRf 8, XRc 10-11, with a dummy tied to vss at each end and in slot 9.
+# XRb is a shorter segment on y0, and metal1 runs up from its top head to div1, the top link of
+# slots 6 to 8. XRc's two segments stand taller than the rest. div2 reaches the global bus from
+# slots 7 and 10.
 set x0 247.0
 resistor DR1 $x0 $y0 -1 1 16.9
 resistor DR2 $x0 $y0 12 1 16.9
-foreach slot {-1 12} {
+resistor DR3 $x0 $y0 9 1 16.9
+foreach slot {-1 9 12} {
     terminal vss $x0 $y0 $slot 16.9
     terminal vss $x0 $y0 $slot 16.9 top
 }
 resistor XRa $x0 $y0 0 7 16.93
 resistor XRb $x0 $y0 7 1 9.64
-resistor XRf $x0 $y0 8 2 17
+resistor XRf $x0 $y0 8 1 17
 resistor XRc $x0 $y0 10 2 20.55
 meander $x0 $y0 0 7 16.93
 rect metal1 [expr {$x0 + 6 * 0.98 - 0.23}] [expr {$y0 + 16.9 + 0.41}] [expr {$x0 + 8 * 0.98 + 0.23}] [expr {$y0 + 17 + 0.71}]
 lassign [head $x0 $y0 7 top 9.64] x7 y7
 rect metal1 [expr {$x7 - 0.15}] [expr {$y7 - 0.15}] [expr {$x7 + 0.15}] [expr {$y0 + 17 + 0.71}]
-link $x0 $y0 8 9 bottom 17
 link $x0 $y0 10 11 top 20.55
 terminal env $x0 $y0 0 16.93
 terminal div2 $x0 $y0 7 9.64
-terminal filt $x0 $y0 9 17 top
+terminal filt $x0 $y0 8 17
 terminal div2 $x0 $y0 10 20.55
 terminal vss $x0 $y0 11 20.55
 

@@ -11,8 +11,7 @@ Vinn inn 0 PWL(0 {avg_a+span} 50u {avg_a-span} 55u {avg_a-span} 105u {avg_a+span
 + 120u {avg_a+0.1} 130u {avg_a+0.1} 130.001u {avg_a-0.1} 140u {avg_a-0.1} 140.001u {avg_a+0.1}
 + 150u {avg_b+span} 200u {avg_b-span} 205u {avg_b-span} 255u {avg_b+span}
 + 270u {avg_b+0.1} 280u {avg_b+0.1} 280.001u {avg_b-0.1} 290u {avg_b-0.1} 290.001u {avg_b+0.1} 300u {avg_b+0.1})
-Xdut inp inn out o2 vldo ib 0 demod_comparator
-Xo2_load 0 o2 0 0 sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; XMfz's gate, o2's load in the demodulator
+Xdut inp inn out vldo ib 0 demod_comparator
 * One input of the DOUT gate inside demod
 XMload_p load out vldo vldo sg13_lv_pmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMload_n load out 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u

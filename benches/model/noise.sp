@@ -8,8 +8,7 @@ Vsupply vldo 0 {vldo}
 Xbias ib 0 bias_sink
 Vinp inp 0 {level}
 Vinn inn 0 dc {level} ac 1
-Xdut inp inn out o2 vldo ib 0 demod_comparator
-Xo2_load 0 o2 0 0 sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; XMfz's gate, o2's load in the demodulator
+Xdut inp inn out vldo ib 0 demod_comparator
 
 .control
 noise v(xdut.o1) Vinn dec 20 1k 100meg
