@@ -11,7 +11,7 @@ Xdemod rf vldo ib rst_n dout 0 demod
 
 .control
 save v(notch) v(dout) v(rst_n) v(vldo)
-tran 5n 44.5u 0 100p
+tran 5n 44.5u 0 150p
 linearize v(notch) v(dout) v(rst_n) v(vldo)
 set wr_singlescale
 set wr_vecnames

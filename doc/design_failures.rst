@@ -511,7 +511,8 @@ Benches
   0.155 us and +10 dBm with 100% notches at fast within 0.142 us (signoff sim). The wake-in-a-notch
   case at +10 dBm on a 2.8 V rail decodes at tt but with 0.375 us of width error, and at slow its
   operating point fails. It stays on that branch, because no clean-clone CI has run on it, demod_cw
-  keeps only 2 ns to its limit and the wake case is not met.- **quiescent found no way through its start at slow.** While the new reduction was checked, the
+  keeps only 2 ns to its limit and the wake case is not met.
+- **quiescent found no way through its start at slow.** While the new reduction was checked, the
   quiescent bench stopped at slow with "timestep too small" on the multiplier's isolbox diode at
   14 us, and it did so on the previous reduced netlist too. Its row is stated at typical only, where
   it runs, so the slow case is not mended.
