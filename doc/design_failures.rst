@@ -467,7 +467,9 @@ Benches
   slow with a 1.1 V peak and at fast with 2.4 V moved no DOUT edge by more than 0.36 ns and took a
   third less CPU time, and ENV and FILT in a 4 us slice stayed within 0.25% of a 45 ps run. At 200 ps
   the frames took half the time but moved DOUT edges by up to 0.9 ns and ENV by 1%, which the
-  benches do not use.
+  benches do not use. The clean-clone CI run of bffc5dc then took 241.7 CPU minutes in 46.1 minutes
+  of wall time, with no run above 23.6, and every row gave the figures of the run before it to
+  within 1 ns.
 - **AVG at 0.8 of FILT, first threshold attempt.** To trip on a notch 26% deep at the pin, FILT was
   lowered to 0.25 of ENV with AVG's tap kept at 0.2 (XRa 375 kohm, XRb 25 kohm, drawn with two half
   units). The demodulator frame widened every pulse, by 0.4 us at an RF peak of 1.1 V at every corner

@@ -168,13 +168,13 @@ the whole macro at the span's ends were made. The findings below went into the n
      - high
      - CI took 375 CPU minutes, and the extracted demodulator, its own configuration and the model add
        to it. Eight whole-macro mismatch frames cost 110 CPU minutes.
-     - Frame benches at a 100 ps step limit, checked against 45 ps on a demodulator frame and a 3 us
-       slice of the macro, reltol 3e-3 and KLU. Mismatch frames run the demodulator alone on a DC-fed
+     - Macro frame benches at a 100 ps step limit and demodulator-alone benches at 150 ps, checked
+       against 45 ps on demodulator frames and a 3 us slice of the macro, reltol 3e-3 and KLU. Mismatch frames run the demodulator alone on a DC-fed
        VLDO. The comparator's current sources use 1.8 um fingers. The macro's benches simulate the
        demodulator's extraction reduced by haawakefront.reduce, checked against Magic's netlist by
        ``make reduction``; the demodulator's own configuration simulates that reduced netlist too.
-       CI runs no more ngspice jobs than there are cores. A clean-clone CI run of 8fa6708 took 245.5
-       CPU minutes and 52 minutes of wall time, with every run under 30.
+       CI runs no more ngspice jobs than there are cores. A clean-clone CI run of bffc5dc took 241.7
+       CPU minutes and 46 minutes of wall time, with every run under 24.
      - CPU minutes of every bench in the README, from the CI run
    * - V5
      - high

@@ -20,7 +20,7 @@ as the field rises, and a comparator whose hysteresis is set by a steered share 
 
 ## Results
 
-The figures come from a clean-clone `.ci/run` of commit d6f85bf on this machine (the "CI run"). The
+The figures come from a clean-clone `.ci/run` of commit bffc5dc on this machine (the "CI run"). The
 macro's rows simulate every block's schematic with the demodulator's layout, from Magic's extraction
 reduced as described below ("reduced"); the demodulator configuration's rows simulate the same
 reduced extraction. In that run the demodulator's configuration ended SIGNOFF PASS and the macro's
@@ -46,7 +46,7 @@ SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not me
 | ldo_mismatch, 30 samples | 5% | 0.849% | tt | CI run, schematic |
 | decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.173 us | tt | CI run, demodulator alone, reduced |
 | comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.2 to +5.2 mV, hysteresis 28.1 to 33.7 mV (3 sigma) | tt | CI run, schematic |
-| demod_frame (demodulator configuration) | 0.3 us | 0.187 us, 0 bit errors at every corner and both RF levels | slow, 2.4 V | CI run, reduced |
+| demod_frame (demodulator configuration) | 0.3 us | 0.186 us, 0 bit errors at every corner and both RF levels | slow, 2.4 V | CI run, reduced |
 | demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.220 us | slow | CI run, reduced |
 | device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | CI run, reduced |
 | device_lv_* (own) | 1.65 V | 1.111 V (VLDO) | fast | CI run, reduced |
@@ -130,26 +130,24 @@ total). Nothing else ran on the machine during the CI run.
 
 | Bench | Runs | CPU minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 19.9 at -9 dBm, 20.0 to 20.5 at -6 dBm, 23.8 to 24.8 at +10 dBm | CI run |
-| wake_pulse | 1 | 12.6 | CI run |
-| fieldon | 1 | 8.7 | CI run |
-| demod_mc, demodulator alone, reduced | 8 samples | 3.0 to 3.3 | CI run |
-| demod_frame and demod_cw, reduced | 7 | 2.7 to 3.4 | CI run |
-| model bench (block runs and the demod_mc frame) | 3 corners | 6.9 to 7.0 (front 2.2, edges 1.1, window 0.04 to 0.06, transistor frame 3.4) | CI run |
-| device_voltages | 3 corners | 6.1 to 6.2 (the 15 us carrier deck) | CI run |
+| rf_decode | 7 | 18.6 at -9 dBm, 19.6 to 19.8 at -6 dBm, 23.1 to 23.6 at +10 dBm | CI run |
+| wake_pulse | 1 | 11.8 | CI run |
+| fieldon | 1 | 7.9 | CI run |
+| demod_mc, demodulator alone, reduced | 8 samples | 1.8 to 2.1 | CI run |
+| demod_frame and demod_cw, reduced | 7 | 2.0 to 2.2 | CI run |
+| model bench (block runs and the demod_mc frame) | 3 corners | about 4.8 (front 2.1 to 2.2, edges 0.5 to 0.7, comparator 0.1, transistor frame 1.8 to 2.0) | CI run |
+| device_voltages | 3 corners | 5.5 to 5.7 (the 15 us carrier deck) | CI run |
 | startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run |
 | clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
 | top_span, five rf_decode runs with 80% notches (outside CI) | 5 | 26.3 to 29.1 (ngspice's analysis time, 11 runs sharing the 8 cores, reduction before the five-piece chains) | `make top_span LABEL=first_threshold` |
 
-The CI run took 49.9 minutes of wall time and 273.4 CPU minutes (250.3 for the macro's
-configuration, 23.1 for the demodulator's), inside the 300 CPU minutes that the project allows, and
-no run came above 24.8 CPU minutes against the 30 allowed for one run (read every 15 s, so up to a
-quarter minute more). A second clean-clone run of the same code (7c2e57f) took 307.9 CPU minutes in
-56.6 minutes, every frame about a tenth slower (rf_decode at +10 dBm 26.1 to 26.6), so the budget
-is not held with margin; it is listed in signoff/pending. Against the CI run of 8d35a93, which took 332.0, the reduction of the
-demodulator's extraction described above took 18% off the -6 and +10 dBm frames, 11 to 12% off
-wake_pulse and fieldon and a quarter off the demodulator's own frames; the -9 dBm frame took 19.9
-against 18.1. `.ci/run` gives the demodulator's configuration a quarter of the cores
+The clean-clone CI run of bffc5dc took 46.1 minutes of wall time and 241.7 CPU minutes (226.6 for
+the macro's configuration, 15.1 for the demodulator's), and no run came above 23.6 CPU minutes
+against the 30 allowed for one run (read every 15 s, so up to a quarter minute more). Two earlier
+runs of the code before the 150 ps step took 273.4 (d6f85bf) and 307.9 (7c2e57f) CPU minutes, the
+second on a day when the machine ran every frame about a tenth slower, so the budget now keeps
+about a fifth of spare for such a day. The seven locked rf_decode runs take three fifths of the
+whole. `.ci/run` gives the demodulator's configuration a quarter of the cores
 and the macro's the rest, so no more ngspice runs than cores share the machine.
 `scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every
 run.
