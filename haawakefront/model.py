@@ -35,9 +35,10 @@ RANGES = {
     "noise_v": ("V", 1e-7, 1e-2),            # comparator input-referred noise, rms (an estimate)
     "vldo_v": ("V", 0.9, 1.3),               # the demodulator's supply
 }
-# Tables of levels: (rf_peak_v, env_v, filt_v) under steady carrier, and (pin_dbm, rf_peak_v, notch_v)
+# Tables of levels: (rf_peak_v, env_v, filt_v) under steady carrier, and (pin_dbm, rf_peak_v, notch_v, half_v)
 LEVEL_RANGE = (0.0, 5.0)
 NOTCH_SHARE = 0.2         # the source's share in the front run's notch, 80% depth
+HALF_SHARE = 0.5          # the source's share in its second notch, 50% depth
 POWER_RANGE = (-40.0, 20.0)
 
 STEP_S = 2e-9             # model time step, a tenth of the fastest notch edge's 10-90% time
@@ -52,7 +53,7 @@ class ModelError(Exception):
 class Parameters:
     values: dict            # name -> value in the unit of RANGES
     levels: tuple           # ((rf_peak_v, env_v, filt_v), ...) under steady carrier, rf ascending
-    front: tuple            # ((pin_dbm, rf_peak_v, notch_v), ...) at the demodulator pin, power ascending
+    front: tuple            # ((pin_dbm, rf_peak_v, notch_v, half_v), ...) at the demodulator pin, power ascending
 
 
 def check_table(table, least, name, column):
@@ -83,13 +84,15 @@ def check(params):
             raise ModelError(f"level row {row} is outside {LEVEL_RANGE[0]} to {LEVEL_RANGE[1]} V")
     check_table(params.front, 2, "front table", "powers")
     for row in params.front:
-        if len(row) != 3:
-            raise ModelError(f"front row {row} needs a power, a carrier level and a notch level")
-        power, rf_peak, notch = row
+        if len(row) != 4:
+            raise ModelError(f"front row {row} needs a power, a carrier level and the 80% and 50% notch levels")
+        power, rf_peak, notch, half = row
         if not POWER_RANGE[0] <= power <= POWER_RANGE[1] or not 0.0 < rf_peak <= LEVEL_RANGE[1]:
             raise ModelError(f"front row {row} is outside its range")
         if not 0.0 < notch <= rf_peak:
             raise ModelError(f"front row {row}: the notch level must lie above zero and not above the carrier level")
+        if not notch <= half <= rf_peak:
+            raise ModelError(f"front row {row}: the 50% notch level must lie between the 80% notch level and the carrier level")
     return params
 
 
@@ -106,23 +109,61 @@ def rf_at_pin(params, pin_dbm):
     return 10 ** (np.where(pin_dbm < powers[0], below, inside) / 20)
 
 
+def monotone_cubic(knots, values, x):
+    """Monotone piecewise cubic Hermite interpolation (PCHIP).
+
+    values holds one row for each of the rising knots, and what follows its first axis broadcasts
+    against x. An inner knot takes the weighted harmonic mean of its two secants as its slope, or
+    zero where they differ in sign, so the curve keeps the data's rise and never overshoots it.
+    F. N. Fritsch and R. E. Carlson, Monotone piecewise cubic interpolation, SIAM J. Numer. Anal. 17
+    (1980) 238-246; the slopes as in F. N. Fritsch and J. Butland, SIAM J. Sci. Stat. Comput. 5 (1984) 300-304.
+    """
+    knots = np.asarray(knots, dtype=float)
+    values = np.asarray(values, dtype=float)
+    shape = np.broadcast_shapes(values.shape[1:], np.shape(x))
+    padded = (len(knots),) + (1,) * (len(shape) - values.ndim + 1) + values.shape[1:]
+    values = np.broadcast_to(values.reshape(padded), (len(knots),) + shape)
+    x = np.broadcast_to(np.asarray(x, dtype=float), shape)
+    width = np.diff(knots).reshape((-1,) + (1,) * len(shape))
+    secant = np.diff(values, axis=0) / width
+
+    # SLOPES AT THE KNOTS
+    slopes = np.empty(values.shape)
+    before, after = secant[:-1], secant[1:]
+    first, second = 2 * width[1:] + width[:-1], width[1:] + 2 * width[:-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        inner = (first + second) / (first / before + second / after)
+    slopes[1:-1] = np.where(before * after > 0, inner, 0.0)
+    for end, near, far, h_near, h_far in ((0, secant[0], secant[1], width[0], width[1]),
+                                          (-1, secant[-1], secant[-2], width[-1], width[-2])):
+        slope = ((2 * h_near + h_far) * near - h_near * far) / (h_near + h_far)
+        slope = np.where(slope * near > 0, slope, 0.0)
+        slopes[end] = np.where((near * far < 0) & (np.abs(slope) > 3 * np.abs(near)), 3 * near, slope)
+
+    # HERMITE SEGMENTS
+    index = np.clip(np.searchsorted(knots, x, side="right") - 1, 0, len(knots) - 2)
+    h = knots[index + 1] - knots[index]
+    t = (x - knots[index]) / h
+    pick = lambda array, offset: np.take_along_axis(array, (index + offset)[None], axis=0)[0]
+    return ((2 * t**3 - 3 * t**2 + 1) * pick(values, 0) + (t**3 - 2 * t**2 + t) * h * pick(slopes, 0)
+            + (3 * t**2 - 2 * t**3) * pick(values, 1) + (t**3 - t**2) * h * pick(slopes, 1))
+
+
 def pin_level(params, pin_dbm, share):
     """RF peak at the pin while the source is at share of its carrier, with the rail held at its carrier level.
 
-    The front run's 80% notch gives the pin's notch level at each power, and the pin is taken as
-    straight lines in share through zero, that level and the carrier. Below the carrier the held rail
-    keeps the multiplier from conducting, so the pin follows the source nearly linearly. Near the
-    carrier the multiplier still conducts a little, so at mid depths the line puts the pin low (the
-    front run with 50% notches at tt gives 0.78 of the carrier at -6 dBm, the line 0.57).
+    The front run's 80% and 50% notches give the pin's level at shares of 0.2 and 0.5 at each power,
+    interpolated in power. Between zero, those two and the carrier the pin is a monotone cubic in
+    share (PCHIP). Straight lines through the 80% point alone put the pin low at mid depths, because
+    near the carrier the multiplier still conducts a little (0.57 of the carrier at -6 dBm and tt in a
+    50% notch, where the front run gives 0.78).
     """
     powers = np.array([row[0] for row in params.front])
-    ratios = np.array([row[2] / row[1] for row in params.front])
-    carrier = rf_at_pin(params, pin_dbm)
-    notch = np.interp(pin_dbm, powers, ratios)
+    notch = np.interp(pin_dbm, powers, np.array([row[2] / row[1] for row in params.front]))
+    half = np.interp(pin_dbm, powers, np.array([row[3] / row[1] for row in params.front]))
     share = np.clip(np.asarray(share, dtype=float), 0.0, 1.0)
-    low = share / NOTCH_SHARE * notch
-    high = notch + (share - NOTCH_SHARE) / (1.0 - NOTCH_SHARE) * (1.0 - notch)
-    return carrier * np.where(share < NOTCH_SHARE, low, high)
+    ratios = np.stack([np.zeros_like(notch), notch, half, np.ones_like(notch)])
+    return rf_at_pin(params, pin_dbm) * monotone_cubic((0.0, NOTCH_SHARE, HALF_SHARE, 1.0), ratios, share)
 
 
 def steady_levels(params, rf_peak):
@@ -185,7 +226,10 @@ def turnoff_level(params, ptap):
 
 
 def precharge(params, time_us, reset_us, ptap):
-    """Precharge on during reset and after it until pre first falls to the turn-off level; off for good after."""
+    """XMsw's window: on during reset and after it until pre first falls to the turn-off level, off for good after.
+
+    The precharge conducts only while XMfz is on as well, which average_and_compare decides.
+    """
     time_us = np.asarray(time_us, dtype=float)
     on = (time_us < reset_us) | (pre_level(params, time_us, reset_us) > turnoff_level(params, ptap))
     off = np.flatnonzero(~on)
@@ -202,21 +246,54 @@ def precharge_window(params, ptap):
     return params.values["tau_pre_s"] * np.log(params.values["vldo_v"] / np.minimum(level, params.values["vldo_v"]))
 
 
+def trip(flagged, difference, half):
+    """Next notch flag of the comparator with a window of 2 x half."""
+    return difference <= half if flagged else difference < -half
+
+
 def comparator(difference, hysteresis, delay, dt, start_high=True):
     """Notch flag of a comparator with a window: 1 once difference < -h/2, 0 once > +h/2, after delay."""
     decision = np.empty(len(difference), dtype=bool)
     state = not start_high
     half = hysteresis / 2
     for index, value in enumerate(difference):
-        if state and value > half:
-            state = False
-        elif not state and value < -half:
-            state = True
+        state = trip(state, value, half)
         decision[index] = state
     shift = int(round(delay / dt))
     if shift <= 0:
         return decision
     return np.concatenate([np.full(shift, decision[0]), decision[:-shift]])
+
+
+def average_and_compare(params, filt, div2, ptap, window, reset, dt):
+    """AVG and the delayed notch flag, stepped together because the precharge needs DOUT high.
+
+    XMsw and XMfz sit in series, so AVG runs towards ptap with tau_track while the window is open
+    and DOUT is high, and towards div2 with tau_avg otherwise. DOUT is high in reset and otherwise
+    follows the comparator's decision of delay_s before, kept in a short history.
+    """
+    values = params.values
+    count = len(filt)
+    avg = np.empty(count)
+    flag = np.empty(count, dtype=bool)
+    keep_avg, keep_track = math.exp(-dt / values["tau_avg_s"]), math.exp(-dt / values["tau_track_s"])
+    half = values["hysteresis_v"] / 2
+
+    # The history holds at least one step, because DOUT must be known before AVG moves
+    history = np.zeros(max(int(round(values["delay_s"] / dt)), 1), dtype=bool)
+    level, state = ptap[0], False
+    for index in range(count):
+        slot = index % len(history)
+        delayed = history[slot]
+        if window[index] and (reset[index] or not delayed):
+            level = ptap[index] + (level - ptap[index]) * keep_track
+        else:
+            level = div2[index] + (level - div2[index]) * keep_avg
+        state = trip(state, filt[index] - level - values["offset_v"], half)
+        history[slot] = state
+        avg[index] = level
+        flag[index] = delayed
+    return avg, flag
 
 
 # FRAME
@@ -249,9 +326,8 @@ def run_frame(params, frame, reset_us, depth, rf_peak=None, pin_dbm=None, edge_u
     ptap = values["tap_ratio"] * peak
     div2 = values["div2_ratio"] * filt_static
     reset = time_us < reset_us
-    switch = precharge(params, time_us, reset_us, ptap)
-    avg = averaging_node(div2, ptap, switch, values["tau_avg_s"], values["tau_track_s"], dt)
-    flag = comparator(filt - avg - values["offset_v"], values["hysteresis_v"], values["delay_s"], dt)
+    window = precharge(params, time_us, reset_us, ptap)
+    avg, flag = average_and_compare(params, filt, div2, ptap, window, reset, dt)
     vldo = values["vldo_v"]
     dout = np.where(reset | ~flag, vldo, 0.0)
     table = {"time": time_us, "notch": notch, "dout": dout, "rst_n": np.where(reset, 0.0, vldo),

@@ -170,7 +170,7 @@ def turnoff(table, vldo, tau_avg, tau_track):
 
 
 def parameters(outputs, vldo, window_table):
-    front = rows(outputs["front"], "front", 9, "front")
+    front = rows(outputs["front"], "front", 11, "front")
     (env_c, filt_c, env_80, filt_80, env_100, filt_100), = rows(outputs["edges"], "levels", 6, "edges")
     (fall80, rise80, fall100, rise100), = rows(outputs["edges"], "edges", 4, "edges")
     (peak_1, peak_2, peak_3), = rows(outputs["edges"], "attack", 3, "edges")
@@ -218,10 +218,11 @@ def parameters(outputs, vldo, window_table):
         "noise_v": noise,
         "vldo_v": vldo,
     }
-    params = model.Parameters(values=values, levels=tuple(levels), front=tuple((row[0], row[1], row[7]) for row in front))
+    params = model.Parameters(values=values, levels=tuple(levels), front=tuple((row[0], row[1], row[7], row[9]) for row in front))
     model.check(params)
     notes = [f"rail in the 80% notch at {row[0]:g} dBm: {row[6]:.3f} V to {row[8]:.3f} V; pin {row[1]:.3f} V to {row[7]:.3f} V, "
-             f"{(1 - row[7] / row[1]) * 100:.1f}% deep" for row in front]
+             f"{(1 - row[7] / row[1]) * 100:.1f}% deep; in the 50% notch rail {row[10]:.3f} V, pin {row[9]:.3f} V, "
+             f"{(1 - row[9] / row[1]) * 100:.1f}% deep" for row in front]
     for level, window, margin in releases:
         modelled = model.precharge_window(params, level)
         notes.append(f"window run: released at ptap {level:.3f} V, {window * 1e6:.1f} us after RST_N, pre - ptap {margin:.3f} V; "
@@ -278,7 +279,7 @@ def main():
         params, notes, releases = parameters(outputs, vldo, window_table)
         save(params, folder / "params.json")
         raw = {key: rows(outputs[name], key, count, name) for name, key, count in
-               (("front", "front", 9), ("edges", "levels", 6), ("edges", "edges", 4), ("edges", "attack", 3), ("rc", "rc", 10),
+               (("front", "front", 11), ("edges", "levels", 6), ("edges", "edges", 4), ("edges", "attack", 3), ("rc", "rc", 10),
                 ("cmp", "cmp", 8), ("noise", "noise", 1))}
         raw["window"] = [list(row) for row in releases]
         (folder / "blocks.json").write_text(json.dumps(raw, indent=1))
@@ -289,9 +290,11 @@ def main():
         for power in WINDOW_POWERS:
             carrier = model.rf_at_pin(params, power)
             notch = model.pin_level(params, power, 1 - FRAME_DEPTH)
+            half = model.pin_level(params, power, 0.5)
             env, _ = model.steady_levels(params, carrier)
             ptap = params.values["tap_ratio"] * params.values["peak_ratio"] * env
             print(f"# model at {power:g} dBm: pin {carrier:.3f} V, {notch:.3f} V in an 80% notch ({(1 - notch / carrier) * 100:.1f}% deep), "
+                  f"{half / carrier:.3f} of the carrier in a 50% notch, "
                   f"precharge window {model.precharge_window(params, ptap) * 1e6:.1f} us at ptap {ptap:.3f} V")
 
         # The same frame on transistors

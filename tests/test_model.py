@@ -11,7 +11,7 @@ VALUES = {"div2_ratio": 0.667, "tap_ratio": 0.2, "peak_ratio": 1.05, "tau_attack
           "turnoff_v": 0.14, "turnoff_slope": 0.2,
           "offset_v": 0.0, "hysteresis_v": 0.03, "delay_s": 60e-9, "noise_v": 0.5e-3, "vldo_v": 1.1}
 LEVELS = ((0.0, 0.0, 0.0), (0.25, 0.2, 0.06), (1.25, 0.9, 0.27), (2.4, 1.9, 0.57))
-FRONT = ((-20.0, 0.13, 0.026), (-6.0, 1.25, 0.4), (10.0, 2.4, 1.8))
+FRONT = ((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 0.4, 0.9), (10.0, 2.4, 1.8, 2.2))
 
 
 def params(**changes):
@@ -65,19 +65,76 @@ def test_comparator_delay_shifts_the_decision():
     assert not flag[119] and flag[120]
 
 
+def loop(filt, ptap, div2=0.0, window=True, reset=False, **changes):
+    count = len(filt)
+    full = lambda value: np.broadcast_to(np.asarray(value), (count,))
+    return model.average_and_compare(params(**changes), np.asarray(filt, dtype=float), full(float(div2)), np.asarray(ptap, dtype=float),
+                                     full(bool(window)), full(bool(reset)), 1e-8)
+
+
+def test_precharge_tracks_ptap_while_dout_is_high():
+    # FILT well above AVG, so no notch; ptap steps from 0.2 to 0.3 V after the first step
+    ptap = np.full(1000, 0.3)
+    ptap[0] = 0.2
+    avg, flag = loop(np.full(1000, 0.6), ptap)
+    assert not flag.any()
+    assert avg[170] == pytest.approx(0.3 - 0.1 * math.exp(-1), rel=1e-6)
+
+
+def test_precharge_holds_avg_while_dout_flags_a_notch():
+    # FILT falls at step 100 and the flag follows 50 ns (5 steps) later; ptap falls at step 200,
+    # which the open precharge must not follow, so AVG relaxes only towards div2 with tau_avg
+    filt = np.where(np.arange(1000) < 100, 0.6, 0.0)
+    ptap = np.where(np.arange(1000) < 200, 0.2, 0.05)
+    avg, flag = loop(filt, ptap, delay_s=50e-9)
+    assert not flag[104] and flag[105:].all()
+    assert avg[104] == pytest.approx(0.2, rel=1e-9)
+    assert avg[999] == pytest.approx(0.2 * math.exp(-895e-8 / VALUES["tau_avg_s"]), rel=1e-6)
+
+
+def test_precharge_runs_through_reset_with_a_notch_flagged():
+    ptap = np.full(1000, 0.3)
+    ptap[0] = 0.2
+    avg, flag = loop(np.zeros(1000), ptap, reset=True)
+    assert flag[10:].all()
+    assert avg[170] == pytest.approx(0.3 - 0.1 * math.exp(-1), rel=1e-6)
+
+
+def test_flag_of_the_loop_is_the_comparator_on_its_own_avg():
+    time = np.arange(2000) * 1e-8
+    filt = 0.25 + 0.1 * np.sign(np.sin(2 * np.pi * time / 5e-6))
+    avg, flag = loop(filt, np.full(2000, 0.25), div2=0.2)
+    assert (flag == model.comparator(filt - avg, VALUES["hysteresis_v"], VALUES["delay_s"], 1e-8)).all()
+
+
 def test_pin_follows_the_source_linearly_below_the_table():
     p = params()
     assert model.rf_at_pin(p, -26.0) == pytest.approx(0.13 * 10 ** (-6 / 20), rel=1e-9)
     assert model.rf_at_pin(p, -6.0) == pytest.approx(1.25, rel=1e-9)
 
 
-def test_pin_in_a_notch_runs_through_zero_the_notch_level_and_the_carrier():
+def test_pin_in_a_notch_runs_through_zero_both_notch_levels_and_the_carrier():
     p = params()
     assert model.pin_level(p, 10.0, 1.0) == pytest.approx(2.4, rel=1e-9)
+    assert model.pin_level(p, 10.0, 0.5) == pytest.approx(2.2, rel=1e-9)
     assert model.pin_level(p, 10.0, 0.2) == pytest.approx(1.8, rel=1e-9)
-    assert model.pin_level(p, 10.0, 0.1) == pytest.approx(0.9, rel=1e-9)
-    assert model.pin_level(p, 10.0, 0.6) == pytest.approx(2.1, rel=1e-9)
     assert model.pin_level(p, 10.0, 0.0) == 0.0
+
+
+def test_pin_is_linear_in_share_where_the_notches_are_linear():
+    p = params()
+    shares = np.linspace(0.0, 1.0, 21)
+    assert model.pin_level(p, -20.0, shares) == pytest.approx(0.13 * shares, abs=1e-12)
+
+
+def test_pin_rises_with_share_and_stays_within_the_points():
+    p = params()
+    shares = np.linspace(0.0, 1.0, 1001)
+    for power in (-6.0, 2.0, 10.0):
+        pin = model.pin_level(p, power, shares)
+        assert (np.diff(pin) >= 0).all()
+        middle = (shares > 0.2) & (shares < 0.5)
+        assert (pin[middle] > model.pin_level(p, power, 0.2)).all() and (pin[middle] < model.pin_level(p, power, 0.5)).all()
 
 
 def test_notch_ratio_is_interpolated_in_power():
@@ -85,6 +142,7 @@ def test_notch_ratio_is_interpolated_in_power():
     p = params()
     carrier = model.rf_at_pin(p, 2.0)
     assert model.pin_level(p, 2.0, 0.2) == pytest.approx(0.535 * carrier, rel=1e-9)
+    assert model.pin_level(p, 2.0, 0.5) == pytest.approx((0.72 + 2.2 / 2.4) / 2 * carrier, rel=1e-9)
 
 
 def test_precharge_window_with_ptap_held():
@@ -110,6 +168,24 @@ def test_a_clean_frame_decodes_in_the_model():
     widths, extra = model.pulse_widths(frame, table)
     assert not extra
     assert all(width is not None and abs(width - pulse.width_us) < 0.3 for pulse, width in widths)
+
+
+def test_avg_holds_through_a_delimiter_inside_the_window():
+    # RST_N at 5 us and a window of some 40 us. Through the delimiter (7 to 19.5 us) DOUT is low, so
+    # AVG relaxes towards div2's notch level with tau_avg while ptap falls with the peak hold.
+    p = params()
+    frame = model.judged_frame("demod_alone")
+    table, waves = model.run_frame(p, frame, 5.0, 0.8, rf_peak=1.25)
+    time, avg = table["time"], waves["avg"]
+    inside = (time >= 8.0) & (time <= 19.0)
+    assert (table["dout"][inside] == 0.0).all()
+    assert model.precharge(p, time, 5.0, waves["ptap"])[inside].all()
+    _, filt = model.steady_levels(p, 0.2 * 1.25)
+    div2 = VALUES["div2_ratio"] * filt
+    start, stop = np.flatnonzero(inside)[[0, -1]]
+    kept = math.exp(-(time[stop] - time[start]) * 1e-6 / VALUES["tau_avg_s"])
+    assert avg[stop] == pytest.approx(div2 + (avg[start] - div2) * kept, rel=1e-6)
+    assert waves["ptap"][start] - waves["ptap"][stop] > 0.02
 
 
 def test_agreement_of_a_frame_with_itself_is_zero():
@@ -139,13 +215,13 @@ def test_a_missing_parameter_is_refused():
 
 
 def test_a_notch_level_above_the_carrier_is_refused():
-    front = ((-20.0, 0.13, 0.026), (-6.0, 1.25, 1.3), (10.0, 2.4, 1.8))
+    front = ((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 1.3, 1.3), (10.0, 2.4, 1.8, 2.2))
     with pytest.raises(model.ModelError, match="notch level"):
         model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
 
 
 def test_a_notch_level_of_zero_is_refused():
-    front = ((-20.0, 0.13, 0.0), (-6.0, 1.25, 0.4), (10.0, 2.4, 1.8))
+    front = ((-20.0, 0.13, 0.0, 0.065), (-6.0, 1.25, 0.4, 0.9), (10.0, 2.4, 1.8, 2.2))
     with pytest.raises(model.ModelError, match="notch level"):
         model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
 
@@ -153,6 +229,18 @@ def test_a_notch_level_of_zero_is_refused():
 def test_a_front_row_without_a_notch_level_is_refused():
     front = ((-20.0, 0.13), (-6.0, 1.25), (10.0, 2.4))
     with pytest.raises(model.ModelError, match="notch level"):
+        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
+
+
+def test_a_front_row_without_the_half_notch_level_is_refused():
+    front = tuple(row[:3] for row in FRONT)
+    with pytest.raises(model.ModelError, match="50% notch"):
+        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
+
+
+def test_a_half_notch_level_below_the_deep_one_is_refused():
+    front = ((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 0.4, 0.3), (10.0, 2.4, 1.8, 2.2))
+    with pytest.raises(model.ModelError, match="50% notch level"):
         model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
 
 

@@ -1,8 +1,9 @@
 model front: RF at the demodulator pin against the source's power, with the multiplier and clamp loading it
-* The source steps up from -20 to +10 dBm, 1.5 us at each power, so the peak hold follows upwards.
-* Each step ends in a 0.6 us notch to 20% of its amplitude (80% depth). The rail's store holds it
-* through the notch, as in a frame, so the multiplier stops conducting and the pin shows the notch
-* level that the demodulator really sees.
+* The source steps up from -20 to +10 dBm, 2.9 us at each power, so the peak hold follows upwards.
+* Each step holds 1.5 us of carrier, a 0.6 us notch to 20% of its amplitude (80% depth), 0.2 us of
+* carrier and a 0.5 us notch to half of it (50% depth). The rail's store holds the rail through each
+* notch, as in a frame, so the multiplier stops conducting and the pin shows the notch level that the
+* demodulator really sees.
 * The rail carries the macro's 0.6 nF store and an 11 uA load, the budgeted -6 dBm draw, from
 * the loaded level that the budget names, so it moves little except where the clamp takes over.
 * The demodulator runs on a DC VLDO with RST_N high.
@@ -12,13 +13,14 @@ model front: RF at the demodulator pin against the source's power, with the mult
 .include $ROOT/benches/parts/loads.inc
 
 * SOURCE
-* open-circuit peak sqrt(8 x 50 ohm x P) at -20 -13 -6 -3 0 3 6 10 dBm, 2.2 us a step, each step
-* taken in the 50 ns while its notch ends
-Vamp amp 0 PWL(0 0.0632 2.15u 0.0632 2.2u 0.1416 4.35u 0.1416 4.4u 0.3171 6.55u 0.3171 6.6u 0.4479
-+ 8.75u 0.4479 8.8u 0.6325 10.95u 0.6325 11u 0.8934 13.15u 0.8934 13.2u 1.2619 15.35u 1.2619 15.4u 2.0000
-+ 17.6u 2.0000)
-Vnotch notch 0 PULSE(0 1 1.5u 50n 50n 0.6u 2.2u)
-Bcarrier open 0 V=v(amp)*(1-0.8*v(notch))*sin(2*3.14159265358979*960e6*time)
+* open-circuit peak sqrt(8 x 50 ohm x P) at -20 -13 -6 -3 0 3 6 10 dBm, 2.9 us a step, each step
+* taken in the 50 ns while its 50% notch ends
+Vamp amp 0 PWL(0 0.0632 2.85u 0.0632 2.9u 0.1416 5.75u 0.1416 5.8u 0.3171 8.65u 0.3171 8.7u 0.4479
++ 11.55u 0.4479 11.6u 0.6325 14.45u 0.6325 14.5u 0.8934 17.35u 0.8934 17.4u 1.2619 20.25u 1.2619 20.3u 2.0000
++ 23.2u 2.0000)
+Vnotch notch 0 PULSE(0 1 1.5u 50n 50n 0.6u 2.9u)
+Vhalf half 0 PULSE(0 1 2.4u 50n 50n 0.4u 2.9u)
+Bcarrier open 0 V=v(amp)*(1-0.8*v(notch)-0.5*v(half))*sin(2*3.14159265358979*960e6*time)
 Rsource open src 50
 Xmatch src rf pimatch
 
@@ -46,10 +48,10 @@ Xdout_load dout vldo 0 logic_load
 
 .control
 save v(rf) v(vrect) v(xdemod.env) v(xdemod.filt) v(xdemod.div2) v(xdemod.ptap)
-tran 5n 17.6u 0 100p uic
+tran 5n 23.2u 0 100p uic
 let k = 0
 foreach power -20 -13 -6 -3 0 3 6 10
-  let stop = k * 2.2u + 1.5u
+  let stop = k * 2.9u + 1.5u
   let begin = stop - 0.4u
   meas tran rf_pk max v(rf) from=$&begin to=$&stop
   meas tran rf_min min v(rf) from=$&begin to=$&stop
@@ -66,7 +68,14 @@ foreach power -20 -13 -6 -3 0 3 6 10
   meas tran notch_min min v(rf) from=$&notch_begin to=$&notch_end
   meas tran notch_rail find v(vrect) at=$&notch_end
   let notch_peak = (notch_pk - notch_min) / 2
-  echo "front $power $&rf_peak $&env_m $&filt_m $&div2_m $&ptap_m $&rail_m $&notch_peak $&notch_rail"
+  * last 0.2 us of the 50% notch, and the rail at its end
+  let half_end = stop + 1.35u
+  let half_begin = half_end - 0.2u
+  meas tran half_pk max v(rf) from=$&half_begin to=$&half_end
+  meas tran half_min min v(rf) from=$&half_begin to=$&half_end
+  meas tran half_rail find v(vrect) at=$&half_end
+  let half_peak = (half_pk - half_min) / 2
+  echo "front $power $&rf_peak $&env_m $&filt_m $&div2_m $&ptap_m $&rail_m $&notch_peak $&notch_rail $&half_peak $&half_rail"
   let k = k + 1
 end
 .endc
