@@ -504,7 +504,7 @@ Benches
   by DOUT decoded demod_top at every corner, but its data pulses came out 0.3 us short (0.26 to
   0.34 us of error), because the fall crosses near the bottom of a notch only 22% deep at FILT, and
   demod_cw was 0.311 us wide, because the rise out of a 100% notch crosses 0.83 of FILT.
-- **Seventh attempt, not landed.** Halving XRf to 50 kohm lets FILT settle sooner after both edges,
+- **Seventh attempt, the design.** Halving XRf to 50 kohm lets FILT settle sooner after both edges,
   which narrows both errors. On the reduced extraction the demodulator frames decode within 0.206 to
   0.239 us, demod_cw within 0.298 us at slow and demod_top within 0.061 to 0.075 us at every corner
   (signoff sim, branch threshold). DRC and LVS pass on its layout. The whole macro on it decodes the
@@ -512,8 +512,8 @@ Benches
   0 and +5 dBm at fast within 0.166 and 0.090 us (``make top_span``), -6 dBm at slow within
   0.155 us and +10 dBm with 100% notches at fast within 0.142 us (signoff sim). The wake-in-a-notch
   case at +10 dBm on a 2.8 V rail decodes at tt but with 0.375 us of width error, and at slow its
-  operating point fails. It stays on that branch, because no clean-clone CI has run on it, demod_cw
-  keeps only 2 ns to its limit and the wake case is not met.
+  operating point fails. It is the design, with demod_cw 2 ns inside its limit and the wake case
+  open.
 - **quiescent found no way through its start at slow.** While the new reduction was checked, the
   quiescent bench stopped at slow with "timestep too small" on the multiplier's isolbox diode at
   14 us, and it did so on the previous reduced netlist too. Its row is stated at typical only, where
@@ -531,5 +531,25 @@ Benches
 - **The model's pin sits low at mid depths.** A scratch run of the front deck with 50% notches at tt gave the pin 0.78,
   0.87 and 0.86 of the carrier at -6, 0 and +10 dBm, where the straight line through zero, the 80%
   notch and the carrier gives 0.57, 0.70 and 0.83. It only moves where FILT crosses during a notch
-  edge, about 70 ns an edge at 0.2 us edges, and is not mended; a measured 50% point in the front run
-  would cost about 0.6 CPU minutes a corner.
+  edge, about 70 ns an edge at 0.2 us edges, and was mended with a held 50% notch in each power step of
+  the front run (about 0.7 CPU minutes a corner), through which the pin now follows a monotone cubic.
+- **The window run froze AVG once XMfz followed DOUT.** Without a carrier FILT sits near zero, so the
+  comparator flags a notch as soon as RST_N rises, DOUT falls and XMfz opens the precharge. The
+  window fit then read AVG standing still. Each of the run's five demodulators now has its DOUT held
+  at VLDO, as between notches under a carrier, and the model steps AVG and the comparator together,
+  so that its precharge stops while it flags a notch.
+- **Wake inside a notch at +10 dBm (eighth attempt, not in the design).** On the seventh attempt the
+  command after a wake whose RST_N rises inside a 12.5 us notch comes out 0.375 us off at tt, and its
+  delimiter is found 2.28 us late at slow (wake_pulse deck at +10 dBm on a 2.8 V rail, doc/top_span.rst).
+  The peak hold has only seen the notch, and after it XD3 charges the 10 pF hold slowly, so ptap and
+  AVG are still 15% low when the command comes. XMsw 2 and 4 um wide left the delimiter 0.37 to 0.39 us short at tt,
+  since AVG already follows ptap to within 2 mV.
+  XD3 at 2 um decodes both corners within 0.155 us, but in demodulator-alone runs at tt, slow and fast
+  the held peak stood 8 to 18% higher against ENV after 6.9 us of carrier, so ptap has to be re-tapped, and the layout and
+  every frame done again. The design before the threshold change decoded nothing after reset in
+  the same runs.
+- **The wake deck found no operating point at slow on a 2.8 V rail.** With PD high at ss MOS and
+  0 C, gmin and source stepping failed. The recorded slow runs start from an empty macro with the
+  rail set by ``.ic`` and ``uic``, as rf_decode starts; the CI case at tt and -6 dBm still starts
+  from its operating point.
+

@@ -331,9 +331,8 @@ Review of the top of the span
 -----------------------------
 
 The demodulator's findings of the same review were taken up next. We measured the failure in the
-whole macro first, then tried seven threshold changes. The last one holds both ends of the span in
-the macro but not yet the wake case, and it has not been through CI, so the design is unchanged and
-W1, W4 and W6 stay open.
+whole macro first, then tried seven threshold changes, and the seventh is the design. It holds both
+ends of the span in the macro, but not the wake inside a notch at +10 dBm, so W4 stays open.
 
 .. list-table::
    :header-rows: 1
@@ -346,31 +345,34 @@ W1, W4 and W6 stay open.
      - Covered by
    * - W1
      - high
-     - With 80% notches at the source the whole macro loses every pulse after the delimiter at
+     - With 80% notches at the source the whole macro lost every pulse after the delimiter at
        +10 dBm at tt, slow and fast, and at +5 dBm at fast. The pin's notch is 26 to 29% deep at
-       +10 dBm, FILT falls only from 0.42 to 0.28 V, and the delimiter draws AVG down by 8 to 23%
-       while the precharge follows the decaying peak hold. The model now takes the pin's notch from a
-       front run with the rail held, 27.1, 25.8 and 28.8% deep at +10 dBm at tt, slow and fast against
-       the macro's 27.1, 25.9 and 28.8%, and still decodes at tt and slow, because it does not follow
-       AVG down through the delimiter.
-     - Not in the design yet. Six attempts met one end of the span only. The seventh, on the branch
-       threshold, puts AVG at 0.81 of FILT with ptap matched to div2, halves the comparator's window,
-       halves the filter resistor and opens the precharge while DOUT flags a notch. The macro then
-       decodes every 80% frame at the top of the span within 0.166 us, but demod_cw keeps only 2 ns
-       to its limit and the wake-in-a-notch case at +10 dBm is not met (design failures notes).
-     - ``make top_span`` (doc/top_span.rst); model_decode and model_pulse; top_span_80 in
-       signoff/pending
+       +10 dBm, FILT falls only from 0.42 to 0.28 V, and the delimiter drew AVG down by 8 to 23%
+       while the precharge followed the decaying peak hold. The model decoded the frame at tt and
+       slow, because it did not follow AVG down through the delimiter.
+     - AVG at 0.81 of FILT with ptap matched to div2, the comparator's window halved, the filter
+       resistor halved, and XMfz, driven by DOUT, opens the precharge while a notch is flagged. The
+       macro decodes every 80% frame at the top of the span within 0.166 us. The model steps AVG
+       and the comparator together, so its precharge stops in a notch as the circuit's does, and
+       its pin level runs through held 80% and 50% notches.
+     - ``make top_span`` (doc/top_span.rst); demod_top_span_decode and demod_top_span_pulse at every
+       corner; model_decode, model_pulse and model_agreement at every corner
    * - W4
      - medium
-     - XMsw's source is ptap, so the precharge window shortens as the field rises.
-     - None yet in the circuit. The model's window now comes from a block run of five ptap levels
-       at each corner (47 us at -6 dBm and 31 us at +10 dBm at tt, 56 and 36 us at slow); at fast
-       the run's levels stay under the span, so the +10 dBm window there is extrapolated. On the
-       seventh threshold attempt the wake case at +10 dBm on a 2.8 V rail decodes at tt with
-       0.375 us of width error, and at slow its operating point fails (signoff sim).
-     - the model bench's window run; model_agreement (met at every corner)
+     - XMsw's source is ptap, so the precharge window shortens as the field rises. With RST_N rising
+       inside a notch at +10 dBm, the peak hold has only seen the notch, and AVG is still 15% low
+       when the next command comes 3.5 us after it.
+     - The window is long enough at every power (28 us at +10 dBm and 44 us at -6 dBm at tt, 24 and
+       35 us at fast, 33 and 51 us at slow, the model bench's window run). The wake inside a notch
+       at +10 dBm is not met (0.375 us at tt, the delimiter found 2.28 us late at slow). A 2 um XD3
+       decodes it within 0.155 us at both corners, but it lifts the held peak by a tenth, so the tap
+       must be moved and every frame run again. Not in the design yet.
+     - wake_pulse_decode and wake_pulse_width at -6 dBm; the recorded wake runs at +10 dBm in
+       doc/top_span.rst; precharge_window_w4 in signoff/pending
    * - W6
      - medium
      - Notch edges up to the air interface's slowest give width errors and bit errors in the model.
-     - Not taken up; the edge curve is recorded again after the threshold change.
-     - doc/sweep edge tables (``make sweep``), not regenerated with the present model
+     - Not mended. ``make sweep`` on the present model decodes every power from -15 to +15 dBm at
+       0.2 us edges at every corner. The width error grows with edge time and passes 0.3 us from
+       1 us edges; at slow, 0 dBm, 80% depth and 2.06 us edges (0.33 Tari) the model loses 5 bits.
+     - doc/sweep edge tables (``make sweep``); slow_edges in signoff/pending

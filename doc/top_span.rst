@@ -8,10 +8,10 @@ under carrier and at the bottom of the delimiter and of the first data-0 notch, 
 the pin is measured, not assumed. Each record is a text table in ``doc/top_span/`` with the command
 that made it.
 
-Present design
---------------
+Before the threshold change
+---------------------------
 
-``doc/top_span/first_threshold.txt`` holds the design of this commit: FILT at 0.3 of ENV and AVG
+``doc/top_span/first_threshold.txt`` holds the design before the change: FILT at 0.3 of ENV and AVG
 precharged to 0.2 of the held peak. The runs simulated the schematic blocks with the demodulator's
 reduced extraction, before the reduction's chains were cut to five pieces.
 
@@ -77,14 +77,15 @@ slow, because it does not follow AVG down through the delimiter, so model_decode
 not yet measure it.
 
 The shallowest pin depth, 0.26 at slow, sets the demodulator-alone case that the threshold change
-is judged against: an RF peak of 2.14 V at the pin with that depth. The change itself is not in the
-design yet. Seven attempts are in the design failures notes.
+is judged against: an RF peak of 2.14 V at the pin with that depth (rows demod_top_span_decode and
+demod_top_span_pulse of the demodulator's configuration). Seven attempts are in the design failures
+notes.
 
-Seventh threshold attempt
--------------------------
+Present design
+--------------
 
-``doc/top_span/second_threshold.txt`` on the branch ``threshold`` holds the same runs on the seventh
-attempt: AVG at 0.81 of FILT (XRb 28.5 kohm, XRc 121.5 kohm), ptap at 0.225 of the peak, the
+``doc/top_span/second_threshold.txt`` holds the same runs on the seventh attempt, which is the
+design: AVG at 0.81 of FILT (XRb 28.5 kohm, XRc 121.5 kohm), ptap at 0.225 of the peak, the
 comparator's window halved (XMh at half a finger), a 50 kohm filter resistor, and XMfz, driven by
 DOUT, which opens the precharge while a notch is flagged.
 
@@ -123,7 +124,43 @@ DOUT, which opens the precharge while a notch is flagged.
      - 0.270, 0.240
 
 AVG now sits 45 to 66 mV above FILT's data-0 level, where it sat 2 to 34 mV below it at +5 and
-+10 dBm. The pin's
-depth is unchanged, as the multiplier and clamp set it. The attempt is not in the design, because no
-clean-clone CI has run on it and the wake-in-a-notch case at +10 dBm is not met (design failures
-notes).
++10 dBm. The pin's depth is unchanged, as the multiplier and clamp set it.
+
+Wake inside a notch at +10 dBm
+------------------------------
+
+The wake_pulse deck (RST_N rises inside a 12.5 us notch that began before it, and the next command
+starts 3.5 us after that notch ends) was run at +10 dBm and 80% on a DC-fed 2.8 V rail, outside CI.
+Each run is the deck of ``signoff sim signoff/haawakefront.toml wake_pulse --at pin_dbm=10 --at
+vdd=2.8`` with AVG, ptap, the peak hold, pre, FILT and ENV saved. At slow the deck's operating point
+fails with PD high on that rail, so the slow runs start from an empty macro with the rail at 2.8 V
+(``uic``), as rf_decode does. Every run takes about 16 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Demodulator
+     - tt: pulses sent 12.5, 3.1, 3.1 us, DOUT (us)
+     - slow: DOUT (us)
+   * - before the threshold change
+     - no DOUT edge after reset
+     - no DOUT edge after reset
+   * - present design
+     - 12.125, 2.820, 2.862 (0.375 us of error)
+     - 10.315, 2.790, 3.020 (delimiter found 2.28 us late)
+   * - present design, XMsw 2 or 4 um wide
+     - 12.130 and 12.110 for the delimiter
+     - 10.310 at 2 um
+   * - present design, XD3 2 um wide
+     - 12.460, 3.035, 3.030 (0.070 us)
+     - 12.345, 3.050, 3.120 (0.155 us)
+
+The peak hold only sees the notch's level while the macro wakes, because the carrier is notched when
+VLDO comes up. When the notch ends, the hold charges through XD3 to its carrier level and ptap
+follows it through the divider and AVG's capacitor. At tt it is still at 1.53 against 1.60 V when the
+command's delimiter falls, and AVG at 0.73 of FILT where it sits at 0.85 in a frame, so the first
+pulses come out short and, at slow, the delimiter is found late. A wider XMsw does not help, since
+AVG follows ptap to within 2 mV. A 2 um XD3 charges the hold five times faster and decodes both
+corners, but it also lifts the held peak against ENV by about a tenth, so ptap must be re-tapped and
+every frame run again (design failures notes). That is not done, so the case stays open (precharge_window_w4 in
+signoff/pending).

@@ -6,8 +6,8 @@ which is clamped at 3.0 V and regulated to a 1.1 V baseband supply. A power-on r
 baseband, and an ASK demodulator turns the reader's PIE notches into a logic stream. A power-down pin
 stops the supply blocks, and the wake-up from it is defined. The demodulator is the macro's own
 technique: a separate single-stage rectifier, a divider that sets the envelope's fall time, an
-averaging node that is precharged from a peak hold on wake and for a window after it that shortens
-as the field rises, and a comparator whose hysteresis is set by a steered share of its tail current.
+averaging node that is precharged from a peak hold on wake and for a window after it, held while a
+notch is flagged, and a comparator whose hysteresis is set by a steered share of its tail current.
 
 ```
  50 ohm source --- match --+--> multiplier --> VRECT --+-- clamp
@@ -58,19 +58,19 @@ SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not me
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex,faults`
 of this layout passes the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction
 and both planted layout faults, caught by LVS: the comparator's inputs crossed at the pair, and the
-doubler clamp's deep n-well tub left out. Its area is 59,306 um2. Magic's extraction of it holds
-39 MOS (every finger and the pair's halves count one by one, six of them shorted dummies), 203 rhigh
-segments (90 of them the averaging resistor, 88 the precharge timer's) and 1,623 wiring capacitors.
+doubler clamp's deep n-well tub left out. Its area is 63,367 um2. Magic's extraction of it holds
+40 MOS (every finger and the pair's halves count one by one, six of them shorted dummies), 203 rhigh
+segments (90 of them the averaging resistor, 88 the precharge timer's) and 1,621 wiring capacitors.
 
 Every bench that holds the demodulator, in both configurations, simulates that extraction reduced by
 `haawakefront.reduce` (`make extracted`). The reduction drops the shorted dummies, merges parallel
 fingers and parallel MIM capacitors into one device each, and cuts each resistor chain into a piece
 of one and of two segments at each end and one piece between, so the averaging resistor's 90
 segments become 5. One wiring capacitor on a merged node is shared between its piece's ends by
-position, and a coupling under 0.1 fF between two nets goes to ground at both ends (709 of 981,
-9 fF of 2550 fF). That leaves 22 MOS, 28 rhigh and 516 capacitors. `make reduction` runs the
-demodulator frame at a corner on both netlists and compares DOUT edge by edge. At tt on this layout
-its Magic runs against the reduced netlist gave a largest difference of 1.1 ns at an RF peak of
+position, and a coupling under 0.1 fF between two nets goes to ground at both ends (703 of 979).
+That leaves 23 MOS, 27 rhigh and 520 capacitors. `make reduction` runs the
+demodulator frame at a corner on both netlists and compares DOUT edge by edge. At tt on the layout
+before the threshold change its Magic runs against the reduced netlist gave a largest difference of 1.1 ns at an RF peak of
 1.1 V and 4.5 ns at 2.4 V, where the reduced half was run again after the chains were cut to five
 pieces. That reduced half took 215 s against 248 s with the chains cut as before, both on a machine
 shared with other runs. The comparator bench alone keeps the comparator's schematic.
@@ -105,7 +105,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | reference | ip/reference.spice | 22 | weak-inversion beta multiplier, VREF = Vsg(hv) - Vsg(lv), capacitive start-up kick held until ng and t are up |
 | ldo | ip/ldo.spice | 18 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider, VLDO pulled to VSS in power-down |
 | por | ip/por.spice | 22 | VLDO detector with hysteresis, current-into-capacitor delay, Schmitt trigger, PD pull-downs |
-| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate (31 to 56 us from +10 to -6 dBm in the model bench's window run of the CI run, shorter as the field rises; at fast the +10 dBm window is extrapolated), steered-hysteresis OTA; drawn in layout/demod.tcl, simulated from its reduced extraction |
+| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate and opened while DOUT flags a notch (24 to 51 us from +10 to -6 dBm over the corners in the model bench's window run, shorter as the field rises; at fast the +10 dBm window is extrapolated), steered-hysteresis OTA with a window of 1/12 of its tail; drawn in layout/demod.tcl, simulated from its reduced extraction |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
 
 The bench's pi match has a series 76.4 nH inductor with a Q of 30 and a 0.255 pF load-side capacitor,
