@@ -20,40 +20,44 @@ notch is flagged, and a comparator whose hysteresis is set by a steered share of
 
 ## Results
 
-The figures come from a clean-clone `.ci/run` of commit bffc5dc on this machine (the "CI run"). The
+The figures come from a clean-clone `.ci/run` of commit 0229294 on this machine (the "CI run"). The
 macro's rows simulate every block's schematic with the demodulator's layout, from Magic's extraction
 reduced as described below ("reduced"); the demodulator configuration's rows simulate the same
 reduced extraction. In that run the demodulator's configuration ended SIGNOFF PASS and the macro's
 SIGNOFF OPEN, with exactly the rows of `signoff/pending` open. Everything not met is listed there.
+The datasheet, with min, typical and max over the corners and the main curves, is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
 | function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | CI run, reduced |
 | decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | CI run, reduced |
-| pulse_low: -6 dBm | 0.3 us | 0.105 us (tt 0.053, fast 0.075) | slow | CI run, reduced |
-| pulse_high: +10 dBm | 0.3 us | 0.106 us (tt 0.010, slow 0.089) | fast | CI run, reduced |
-| ldo_low, ldo_high | 5% | 2.43% at -6 dBm, 3.34% at +10 dBm | fast | CI run, reduced |
+| pulse_low: -6 dBm | 0.3 us | 0.160 us (tt 0.121, slow 0.155) | fast | CI run, reduced |
+| pulse_high: +10 dBm | 0.3 us | 0.160 us (tt 0.145, fast 0.142) | slow | CI run, reduced |
+| ldo_low, ldo_high | 5% | 2.64% at -6 dBm, 3.48% at +10 dBm | fast | CI run, reduced |
 | rail_high | 3.0 V | 2.894 V | slow | CI run, reduced |
-| wake_low, wake_high | 20 us | 9.22 us at -6 dBm, 9.76 us at +10 dBm | slow | CI run, reduced |
-| wake_pulse_decode, wake_pulse_width (own) | 0, 0.3 us | 0 errors, 0.085 us | tt | CI run, reduced |
+| wake_low, wake_high | 20 us | 9.21 us at -6 dBm, 9.76 us at +10 dBm | slow | CI run, reduced |
+| wake_pulse_decode, wake_pulse_width (own), -6 dBm | 0, 0.3 us | 0 errors, 0.075 us | tt | CI run, reduced |
+| the same case at +10 dBm on a 2.8 V rail (recorded, no row) | 0, 0.3 us | 0 errors, 0.375 us at tt; the delimiter found 2.28 us late at slow | tt, slow | wake_pulse deck outside CI (doc/top_span.rst), reduced, not met |
+| top of the span: +10 dBm, 80% at every corner, +5 and 0 dBm at fast (recorded, no row) | 0, 0.3 us | 0 errors, 0.166 us (0 dBm, fast) | fast | `make top_span`, doc/top_span/second_threshold.txt, reduced |
 | decode_sensitivity (stretch): -9 dBm | 0 | 0 errors | tt | CI run, reduced |
 | por_fieldon (stretch) | 25 us | 20.4 us | tt | CI run, reduced |
 | reference_startup, both cases | 10 us | 3.97 us (tt 2.12, slow 3.65) | fast | CI run, schematic |
-| quiescent_current, PD released by an edge | 6 uA | 2.39 uA, RST_N high, VLDO within 5% | tt | CI run, schematic |
+| quiescent_current, PD released by an edge | 6 uA | 2.35 uA, RST_N high, VLDO within 5% | tt | CI run, schematic |
 | powerdown_current | 300 nA | 57.4 nA | fast, 70 C | CI run, schematic, every corner at 0 and 70 C |
 | powerdown_current at the crossings | 300 nA | 145.6 nA, worst of 30 mismatch samples 160.7 nA | ff MOS, wcs passives, 70 C | `make crossings`, schematic (doc/crossings.rst) |
 | ldo_stability, worst of the rail from 1.5 to 3.0 V with and without the demodulator's 6.7 uA draw | 45 deg | 58.8 deg at a 3.0 V rail with the full draw (tt 62.3, fast 66.7) | slow | CI run, schematic |
 | ldo_mismatch, 30 samples | 5% | 0.849% | tt | CI run, schematic |
-| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.173 us | tt | CI run, demodulator alone, reduced |
-| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.2 to +5.2 mV, hysteresis 28.1 to 33.7 mV (3 sigma) | tt | CI run, schematic |
-| demod_frame (demodulator configuration) | 0.3 us | 0.186 us, 0 bit errors at every corner and both RF levels | slow, 2.4 V | CI run, reduced |
-| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.220 us | slow | CI run, reduced |
+| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.260 us | tt | CI run, demodulator alone, reduced |
+| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.0 to +5.0 mV, hysteresis 15.0 to 18.8 mV (3 sigma) | tt | CI run, schematic |
+| demod_frame (demodulator configuration) | 0.3 us | 0.239 us, 0 bit errors at every corner and both RF levels | fast, 1.1 V | CI run, reduced |
+| demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.297 us | slow | CI run, reduced |
+| demod_top_span_decode, demod_top_span_pulse (own), 2.14 V peak, 25.8% depth | 0, 0.3 us | 0 errors, 0.080 us (tt 0.075, slow 0.061) | fast | CI run, reduced |
 | device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | CI run, reduced |
-| device_lv_* (own) | 1.65 V | 1.111 V (VLDO) | fast | CI run, reduced |
+| device_lv_* (own) | 1.65 V | 1.114 V (VLDO) | slow | CI run, reduced |
 | device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO stayed between -6.2 and +67 mV in the CI run of 8d35a93 | slow | CI run, reduced |
 | ldo_skew (own) | 5% | 20.9%; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | CI run, schematic, not met |
-| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | tt 0 errors, 0.210 us; slow 0, 0.184 us; fast 1 error, 3.1 us (an 80% notch lost at +5 dBm) | fast | CI run, model, not met at fast; the macro itself loses 80% notches at +10 dBm at every corner (doc/top_span.rst) |
-| model_agreement | 0.1 us | tt 0.039 us, slow 0.049 us, fast 0.045 us | slow | CI run, model against the reduced extraction |
+| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | 0 errors at every corner, 0.114 us (tt 0.096, slow 0.090) | fast | CI run, model |
+| model_agreement | 0.1 us | 0.074 us (tt 0.050, slow 0.038) | fast | CI run, model against the reduced extraction |
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex,faults`
 of this layout passes the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction
@@ -78,6 +82,8 @@ shared with other runs. The comparator bench alone keeps the comparator's schema
 ![demodulator layout](doc/demod_layout.png)
 
 The crossings of process, temperature and rail are in doc/crossings.rst (`make crossings`, schematic).
+Its comparator rows were run before the threshold change halved the comparator's window and have
+not been run again.
 
 ![rf_decode at tt, -6 dBm, 80% depth](doc/rf_decode_tt_m6dbm.png)
 
@@ -105,7 +111,7 @@ starts at 1.8 V, PD falls at 2 us, RST_N rises about 6.5 us later and the delimi
 | reference | ip/reference.spice | 22 | weak-inversion beta multiplier, VREF = Vsg(hv) - Vsg(lv), capacitive start-up kick held until ng and t are up |
 | ldo | ip/ldo.spice | 18 | PMOS-input PI error amplifier, mirror gate drive, hv PMOS pass device, rhigh divider, VLDO pulled to VSS in power-down |
 | por | ip/por.spice | 22 | VLDO detector with hysteresis, current-into-capacitor delay, Schmitt trigger, PD pull-downs |
-| demod | ip/demod.spice | 22 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate and opened while DOUT flags a notch (24 to 51 us from +10 to -6 dBm over the corners in the model bench's window run, shorter as the field rises; at fast the +10 dBm window is extrapolated), steered-hysteresis OTA with a window of 1/12 of its tail; drawn in layout/demod.tcl, simulated from its reduced extraction |
+| demod | ip/demod.spice | 23 | capacitive attenuator and doubler clamped to VLDO (clamp in a deep n-well tub), divider and filter, 100 us averaging node, peak-hold precharge held after reset by an RC on its switch's gate and opened while DOUT flags a notch (24 to 51 us from +10 to -6 dBm over the corners in the model bench's window run, shorter as the field rises; at fast the +10 dBm window is extrapolated), steered-hysteresis OTA with a window of 1/12 of its tail; drawn in layout/demod.tcl, simulated from its reduced extraction |
 | haawakefront | ip/haawakefront.spice | | top level with C_STORE |
 
 The bench's pi match has a series 76.4 nH inductor with a Q of 30 and a 0.255 pF load-side capacitor,
@@ -130,25 +136,26 @@ total). Nothing else ran on the machine during the CI run.
 
 | Bench | Runs | CPU minutes a run | Where measured |
 |---|---|---|---|
-| rf_decode | 7 | 18.6 at -9 dBm, 19.6 to 19.8 at -6 dBm, 23.1 to 23.6 at +10 dBm | CI run |
-| wake_pulse | 1 | 11.8 | CI run |
-| fieldon | 1 | 7.9 | CI run |
-| demod_mc, demodulator alone, reduced | 8 samples | 1.8 to 2.1 | CI run |
-| demod_frame and demod_cw, reduced | 7 | 2.0 to 2.2 | CI run |
-| model bench (block runs and the demod_mc frame) | 3 corners | about 4.8 (front 2.1 to 2.2, edges 0.5 to 0.7, comparator 0.1, transistor frame 1.8 to 2.0) | CI run |
-| device_voltages | 3 corners | 5.5 to 5.7 (the 15 us carrier deck) | CI run |
+| rf_decode | 7 | 21.2 at -9 dBm, 22.0 to 22.6 at -6 dBm, 26.1 to 26.6 at +10 dBm | CI run |
+| wake_pulse | 1 | 13.5 | CI run |
+| fieldon | 1 | 9.3 | CI run |
+| demod_mc, demodulator alone, reduced | 8 samples | 2.1 to 2.4 | CI run |
+| demod_frame, demod_cw and demod_top, reduced | 10 | 2.2 to 3.0 | CI run |
+| model bench (block runs and the demod_mc frame) | 3 corners | about 6.4 (front 3.3 to 3.5, edges 0.8, comparator under 0.1, transistor frame 2.1 to 2.4) | CI run |
+| device_voltages | 3 corners | 6.4 to 6.6 (the 15 us carrier deck) | CI run |
 | startup, comparator, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run |
 | clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
 | top_span, five rf_decode runs with 80% notches (outside CI) | 5 | 26.3 to 29.1 (ngspice's analysis time, 11 runs sharing the 8 cores, reduction before the five-piece chains) | `make top_span LABEL=first_threshold` |
+| wake_pulse at +10 dBm on a 2.8 V rail (outside CI) | 1 a case | 16.0 to 16.3 | hand runs of the wake_pulse deck (doc/top_span.rst) |
 
-The clean-clone CI run of bffc5dc took 46.1 minutes of wall time and 241.7 CPU minutes (226.6 for
-the macro's configuration, 15.1 for the demodulator's), and no run came above 23.6 CPU minutes
-against the 30 allowed for one run (read every 15 s, so up to a quarter minute more). Two earlier
-runs of the code before the 150 ps step took 273.4 (d6f85bf) and 307.9 (7c2e57f) CPU minutes, the
-second on a day when the machine ran every frame about a tenth slower, so the budget now keeps
-about a fifth of spare for such a day. The seven locked rf_decode runs take three fifths of the
-whole. `.ci/run` gives the demodulator's configuration a quarter of the cores
-and the macro's the rest, so no more ngspice runs than cores share the machine.
+The CI run took 52.5 minutes of wall time and 290.8 CPU minutes (262.2 for the macro's configuration,
+28.6 for the demodulator's), and no run came above 26.8 CPU minutes against the 30 allowed for one
+run (read every 15 s, so up to a quarter minute more). The machine ran every frame about an eighth
+slower that day than in the clean-clone run of bffc5dc, which took 241.7 CPU minutes before the
+threshold change added demod_top and the model's 50% notches (rf_decode at +10 dBm 23.1 to 23.6
+against 26.1 to 26.6). On such a day the budget of 300 keeps only 3% of spare. The seven locked
+rf_decode runs take three fifths of the whole. `.ci/run` gives the demodulator's configuration a
+quarter of the cores and the macro's the rest, so no more ngspice runs than cores share the machine.
 `scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every
 run.
 
