@@ -547,7 +547,11 @@ Benches
   XD3 at 2 um decodes both corners within 0.155 us, but in demodulator-alone runs at tt, slow and fast
   the held peak stood 8 to 18% higher against ENV after 6.9 us of carrier, so ptap has to be re-tapped, and the layout and
   every frame done again. The design before the threshold change decoded nothing after reset in
-  the same runs.
+  the same runs. In 30 us CW runs of the demodulator alone (1.1 to 2.14 V at tt, slow and fast),
+  ptap settles at 1.05 to 1.08 of div2 with the 0.4 um XD3 and at 1.12 to 1.20 with 2 um, so the
+  wider device also widens the spread over power and corner. At slow ptap needs about 20 us to
+  settle against AVG's capacitor, much longer than the divider's 1.9 us, which points at XMsw's
+  on-resistance with its gate at pre.
 - **The wake deck found no operating point at slow on a 2.8 V rail.** With PD high at ss MOS and
   0 C, gmin and source stepping failed. The recorded slow runs start from an empty macro with the
   rail set by ``.ic`` and ``uic``, as rf_decode starts; the CI case at tt and -6 dBm still starts
