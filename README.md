@@ -153,7 +153,9 @@ The CI run took 52.5 minutes of wall time and 290.8 CPU minutes (262.2 for the m
 run (read every 15 s, so up to a quarter minute more). The machine ran every frame about an eighth
 slower that day than in the clean-clone run of bffc5dc, which took 241.7 CPU minutes before the
 threshold change added demod_top and the model's 50% notches (rf_decode at +10 dBm 23.1 to 23.6
-against 26.1 to 26.6). On such a day the budget of 300 keeps only 3% of spare. The seven locked
+against 26.1 to 26.6). A 2 us slice of rf_decode at tt, run alone, took 33.3 CPU seconds before
+the run of bffc5dc and 37.4 after the run of 0229294, so the machine itself had slowed. On such a
+day the budget of 300 keeps only 3% of spare. The seven locked
 rf_decode runs take three fifths of the whole. `.ci/run` gives the demodulator's configuration a
 quarter of the cores and the macro's the rest, so no more ngspice runs than cores share the machine.
 `scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every
