@@ -461,11 +461,12 @@ Benches
   no run above 24.8.
 - **CI over its CPU budget on a slower machine (fifth attempt).** A second clean-clone run of the same
   code took 307.9 CPU minutes. Eight runs of a 2 us rf_decode slice at once took 34.4 to 37.3 CPU
-  seconds against 33.3 for one alone, so the machine itself ran about a tenth slower that day.
+  seconds against 33.3 for one alone, so sharing the cores costs about 5%, and the rest came from
+  the machine itself, whose speed moves from day to day (37.4 s for the same slice alone later).
   The seven locked frame runs are held at 100 ps because of the match and the multiplier, so the
-  benches of the demodulator alone moved to a 150 ps step. Against 100 ps, the demodulator frame at
-  slow with a 1.1 V peak and at fast with 2.4 V moved no DOUT edge by more than 0.36 ns and took a
-  third less CPU time, and ENV and FILT in a 4 us slice stayed within 0.25% of a 45 ps run. At 200 ps
+  benches of the demodulator alone moved to a 150 ps step. Against 100 ps, in scratch runs of the
+  demodulator frame's deck at slow with a 1.1 V peak and at fast with 2.4 V, it moved no DOUT edge
+  by more than 0.36 ns and took a third less CPU time, and ENV and FILT in a 4 us slice stayed within 0.25% of a 45 ps run. At 200 ps
   the frames took half the time but moved DOUT edges by up to 0.9 ns and ENV by 1%, which the
   benches do not use. The clean-clone CI run of bffc5dc then took 241.7 CPU minutes in 46.1 minutes
   of wall time, with no run above 23.6, and every row gave the figures of the run before it to
@@ -533,6 +534,9 @@ Benches
   notch and the carrier gives 0.57, 0.70 and 0.83. It only moves where FILT crosses during a notch
   edge, about 70 ns an edge at 0.2 us edges, and was mended with a held 50% notch in each power step of
   the front run (about 0.7 CPU minutes a corner), through which the pin now follows a monotone cubic.
+  The 0.2 us of carrier between the two notches does not fully restore the rail at the top of the
+  span (2.784 V under carrier, 2.632 V at the end of the 80% notch and 2.701 V at the end of the 50%
+  one at +10 dBm and tt), so the 50% level may read a little low there; a longer gap was not tried.
 - **The window run froze AVG once XMfz followed DOUT.** Without a carrier FILT sits near zero, so the
   comparator flags a notch as soon as RST_N rises, DOUT falls and XMfz opens the precharge. The
   window fit then read AVG standing still. Each of the run's five demodulators now has its DOUT held
@@ -547,7 +551,7 @@ Benches
   XD3 at 2 um decodes both corners within 0.155 us, but in demodulator-alone runs at tt, slow and fast
   the held peak stood 8 to 18% higher against ENV after 6.9 us of carrier, so ptap has to be re-tapped, and the layout and
   every frame done again. The design before the threshold change decoded nothing after reset in
-  the same runs. In 30 us CW runs of the demodulator alone (1.1 to 2.14 V at tt, slow and fast),
+  the same runs. In scratch 30 us CW runs of the demodulator frame's deck (1.1 to 2.14 V at tt, slow and fast),
   ptap settles at 1.05 to 1.08 of div2 with the 0.4 um XD3 and at 1.12 to 1.20 with 2 um, so the
   wider device also widens the spread over power and corner. At slow ptap needs about 20 us to
   settle against AVG's capacitor, much longer than the divider's 1.9 us, which points at XMsw's

@@ -147,6 +147,7 @@ total). Nothing else ran on the machine during the CI run.
 | clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
 | top_span, five rf_decode runs with 80% notches (outside CI) | 5 | 26.3 to 29.1 (ngspice's analysis time, 11 runs sharing the 8 cores, reduction before the five-piece chains) | `make top_span LABEL=first_threshold` |
 | wake_pulse at +10 dBm on a 2.8 V rail (outside CI) | 1 a case | 16.0 to 16.3 | hand runs of the wake_pulse deck (doc/top_span.rst) |
+| make sweep (model bench at every corner and the model's sweeps, outside CI) | 3 corners | 6.1 at tt; 13.0 for slow and fast together | `make sweep` into doc/sweep |
 
 The CI run took 52.5 minutes of wall time and 290.8 CPU minutes (262.2 for the macro's configuration,
 28.6 for the demodulator's), and no run came above 26.8 CPU minutes against the 30 allowed for one
