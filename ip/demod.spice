@@ -36,10 +36,10 @@ XCpk peak vss cap_cmim w=81.6u l=81.6u                                  ; 10 pF,
 XRp1 peak ptap vss rhigh w=0.5u l=1119.2u                               ; 3.31 Mohm, 40 us hold with XCpk
 XRp2 ptap vss vss rhigh w=0.5u l=325u                                   ; 961 kohm, ptap at 0.225 of the peak, which sits 8% above ENV, so ptap meets div2 under CW
 XMsw avg pre sw vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u  ; long L for low leakage onto avg
-XMfz sw dout ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; opens while DOUT flags a notch, so AVG does not follow the peak hold down through a delimiter
+XMfz sw dout ptap vss sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; XMsw's size, opens while DOUT flags a notch, so AVG does not follow the peak hold down through a delimiter
 XMrp pre rst_n vldo vldo sg13_lv_pmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds pre at VLDO during reset against XRt's 81 nA
 XRt pre vss vss rhigh w=0.5u l=4598u                                    ; 13.6 Mohm, 34 us with XCt; fits above XCpk as 88 short segments
-XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre reaches XMsw's turn-off near 0.6 V 20 to 25 us after RST_N
+XCt pre vss cap_cmim w=40.8u l=40.8u                                    ; 2.5 pF as XCavg, pre reaches XMsw's turn-off 24 to 51 us after RST_N, sooner as ptap rises
 
 * COMPARATOR
 Xcmp avg filt notch vldo ib vss demod_comparator

@@ -214,33 +214,19 @@ def test_a_missing_parameter_is_refused():
         model.check(model.Parameters(values=values, levels=LEVELS, front=FRONT))
 
 
-def test_a_notch_level_above_the_carrier_is_refused():
-    front = ((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 1.3, 1.3), (10.0, 2.4, 1.8, 2.2))
-    with pytest.raises(model.ModelError, match="notch level"):
-        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
+BAD_FRONTS = {
+    "notch above the carrier": (((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 1.3, 1.3), (10.0, 2.4, 1.8, 2.2)), "notch level"),
+    "notch at zero": (((-20.0, 0.13, 0.0, 0.065), (-6.0, 1.25, 0.4, 0.9), (10.0, 2.4, 1.8, 2.2)), "notch level"),
+    "no notch levels": (((-20.0, 0.13), (-6.0, 1.25), (10.0, 2.4)), "notch level"),
+    "no 50% notch level": (tuple(row[:3] for row in FRONT), "50% notch"),
+    "50% notch below the 80% one": (((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 0.4, 0.3), (10.0, 2.4, 1.8, 2.2)), "50% notch level"),
+}
 
 
-def test_a_notch_level_of_zero_is_refused():
-    front = ((-20.0, 0.13, 0.0, 0.065), (-6.0, 1.25, 0.4, 0.9), (10.0, 2.4, 1.8, 2.2))
-    with pytest.raises(model.ModelError, match="notch level"):
-        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
-
-
-def test_a_front_row_without_a_notch_level_is_refused():
-    front = ((-20.0, 0.13), (-6.0, 1.25), (10.0, 2.4))
-    with pytest.raises(model.ModelError, match="notch level"):
-        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
-
-
-def test_a_front_row_without_the_half_notch_level_is_refused():
-    front = tuple(row[:3] for row in FRONT)
-    with pytest.raises(model.ModelError, match="50% notch"):
-        model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
-
-
-def test_a_half_notch_level_below_the_deep_one_is_refused():
-    front = ((-20.0, 0.13, 0.026, 0.065), (-6.0, 1.25, 0.4, 0.3), (10.0, 2.4, 1.8, 2.2))
-    with pytest.raises(model.ModelError, match="50% notch level"):
+@pytest.mark.parametrize("case", BAD_FRONTS)
+def test_a_bad_front_table_is_refused(case):
+    front, message = BAD_FRONTS[case]
+    with pytest.raises(model.ModelError, match=message):
         model.check(model.Parameters(values=VALUES, levels=LEVELS, front=front))
 
 
