@@ -6,7 +6,7 @@
 .csparam corner_rail={vdd}
 
 * RAIL AND POWER-DOWN
-* The rail state is set through rail, which the nodesets follow. vstep adds the 0.3 V rail step, its
+* The rail state is set through rail. vstep adds the 0.3 V rail step, its
 * sign set at the worst state.
 vrail rail_dc 0 dc {rail}
 vstep rail rail_dc dc 0 pwl(0 0 10u 0 10.2u 0.3 30u 0.3 30.2u 0)
@@ -55,7 +55,7 @@ xdem_bias ib_dem ib_dem vldo vldo sg13_lv_pmos w=3.6u l=2u ng=2 ad=1.22p as=1.22
 idraw vldo 0 dc 0
 iload vldo 0 dc 0 pwl(0 0 50u 0 50.1u 2u 75u 2u 75.1u 0)
 
-.nodeset v(xref.ng)=0.47 v(xref.pg)={rail-0.63} v(vldo)=1.1
+.nodeset v(xref.xcore.ng)=0.47 v(vldo)=1.1
 
 .control
 set num_threads=1

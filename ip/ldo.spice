@@ -60,8 +60,8 @@ Cw_vrf vrf vss 3f
 * xcff cancels the pole that the capacitance at fb forms with the divider. Without it fb lags
 * VLDO by about 0.4 us, and VLDO overshoots by 10% at start-up. A larger xcff makes fb read
 * high during the start-up ramp, which stops the ramp short of 1.1 V.
-Xrtop vldo fb vss rhigh w=0.5u l=830u ; 2.45 Mohm
-Xrbot fb vss vss rhigh w=0.5u l=618u ; 1.83 Mohm, 260 nA
+Xrtop vldo fb vss rhigh w=0.5u l=870u ; 2.57 Mohm
+Xrbot fb vss vss rhigh w=0.5u l=596u ; 1.76 Mohm, 250 nA
 Xcff vldo fb cap_cmim w=14u l=14u ; 0.3 pF
 Cw_fb fb vss 3f
 .ends ldo_divider

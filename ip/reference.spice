@@ -1,4 +1,4 @@
-.subckt reference vrect pd vref ib_ldo ib_por ib_dem vss
+.subckt reference_core vrect pd vref dl pg ib_ldo ib_por ib_dem vss
 * POWER-DOWN INVERTER
 Xpdinvp pdb pd vrect vrect sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; logic only
 Xpdinvn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.5u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; logic only
@@ -13,12 +13,17 @@ Xmp2 pg pg vrect vrect sg13_hv_pmos w=8u l=4u ng=2 ad=1.36p as=2.72p pd=8.7u ps=
 Xcpg pg vrect cap_cmim w=45u l=45u ; 3 pF, pg follows rail steps within a few mV
 
 * THRESHOLD DIFFERENCE
-* VREF = Vsg(hv pmos) - Vsg(lv pmos). The lv device runs at about 1/250 of the hv current density,
+* VREF = Vsg(hv pmos) - Vsg(lv pmos). The lv device runs at about 1/100 of the hv current density,
 * which adds just enough PTAT to cancel the CTAT of the threshold difference.
+* ml's Vsg falls to about 30 mV at ff and 70 C, so ml is not diode-connected. Its drain sits a
+* follower's Vsg below its gate, which keeps it saturated, and VREF then moves little with I0.
 Xmp3 t pg vrect vrect sg13_hv_pmos w=32u l=4u ng=8 ad=5.44p as=6.8p pd=36u ps=42u ; 4 x mp1, about 130 nA
-Xmh vss vss t t sg13_hv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=32.7u ps=32.7u ; 20 nA per square
-Xml vref vref t t sg13_lv_pmos w=128u l=1u ng=16 ad=43.5p as=43.5p pd=257u ps=257u ; 0.08 nA per square, 8u fingers
-Xmn3 vref ng vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; sinks about 10 nA through ml
+Xmh vss vss t t sg13_hv_pmos w=16u l=2u ng=4 ad=5.44p as=5.44p pd=32.7u ps=32.7u ; 15 nA per square
+Xml dl vref t t sg13_lv_pmos w=64u l=1u ng=8 ad=21.8p as=21.8p pd=129u ps=129u ; 0.16 nA per square, 8u fingers
+Xmn3 dl ng vss vss sg13_hv_nmos w=8u l=8u ad=2.72p as=2.72p pd=16.7u ps=16.7u ; sinks about 10 nA through ml
+* ml's gate loads VREF with about 0.15 pF, which puts the follower's pole near the loop's crossover.
+* xcdl makes dl the dominant pole.
+Xcdl dl vss cap_cmim w=14u l=14u ; 0.3 pF, 65 deg over the corners and the rail range
 
 * START-UP
 * su follows pdb through xcc on a rail ramp and on power-down release, so m5 and m5p kick the core.
@@ -49,4 +54,16 @@ Cw_su su vss 3f
 Cw_sx sx vss 2f
 Cw_t t vss 3f
 Cw_vref vref vss 5f
+Cw_dl dl vss 5f
+.ends reference_core
+
+.subckt reference_follower vrect pg dl vref vss
+* Closes the loop around ml, so VREF sits where ml carries mn3's current.
+Xmp4 vref pg vrect vrect sg13_hv_pmos w=8u l=4u ng=2 ad=1.36p as=2.72p pd=8.7u ps=17.4u ; 1 x mp1, about 33 nA
+Xmf vss dl vref vref sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u ; Vsg 0.1 V above ml's, dl stays above mn3's saturation at ss
+.ends reference_follower
+
+.subckt reference vrect pd vref ib_ldo ib_por ib_dem vss
+Xcore vrect pd vref dl pg ib_ldo ib_por ib_dem vss reference_core
+Xfollower vrect pg dl vref vss reference_follower
 .ends reference

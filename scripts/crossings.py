@@ -19,11 +19,13 @@ BENCHES = {
     "startup": ("t_start_us", "t_start_hi_us", "t_ldo_hi_us", "t_por_hi_us", "rst_back"),
     "ldo_dc": ("vldo_dev_pct", "vref_v"),
     "ldo_loop": ("phase_margin_deg", "ugf_khz", "load_step_mv", "rail_step_mv"),
+    "reference_loop": ("ref_phase_margin_deg", "ref_ugf_khz"),
     "pdown": ("ipd_na", "clamp_na", "vldo_pd_v"),
     "quiescent": ("iq_ua", "vldo_q_v", "rst_n_q_v"),
     "clamp": ("clamp_v05_v", "clamp_v2_v", "clamp_i18_na", "clamp_i20_na", "rail_sag_v", "rail_peak_v",
               "ramp_i18_ua"),
     "comparator": ("offset_mv", "hysteresis_mv"),
+    "rf_decode": ("bit_errors", "pw_error_us", "vldo_dev_pct", "vrect_max_v", "t_wake_us"),
 }
 
 # CROSSINGS
@@ -38,11 +40,21 @@ CROSSINGS = (
 # pdown is also run at its row's own rail, because the clamp conducts well below 3.0 V
 OWN_RAIL = {"pdown": 1.8}
 
-# Where passives cross the MOS, the clamp's knee moves with its resistor, so pdown at its own rail
-# and the clamp's bench are run at both ends of the temperature range as well.
+# Where passives cross the MOS, the clamp's knee and VREF move with their resistors, so pdown at its
+# own rail, the clamp's bench and ldo_dc are run at both ends of the temperature range as well.
 PASSIVE_CROSSINGS = ("rc_wcs_mos_ff", "rc_bcs_mos_ss")
-TEMPERATURE_ENDS = {"pdown": OWN_RAIL["pdown"], "clamp": None}
+TEMPERATURE_ENDS = {"pdown": OWN_RAIL["pdown"], "clamp": None, "ldo_dc": None}
 TEMPERATURES = (0, 70)
+
+# WHOLE-MACRO FRAMES
+# rf_decode's two binding frames at both passive crossings and both temperature ends, with the
+# demodulator from its reduced extraction as in sign-off. The rail is rectified, so no rail is set.
+# The command judges every rf_decode row on a run, so each frame keeps only the rows of its own level.
+FRAMES = (("-6 dBm, 80%", {"pin_dbm": -6, "depth": 0.8}), ("+10 dBm, 100%", {"pin_dbm": 10, "depth": 1.0}))
+FRAME_ROWS = {
+    "-6 dBm, 80%": ("decode_low", "pulse_low", "ldo_low", "wake_low"),
+    "+10 dBm, 100%": ("decode_high", "pulse_high", "ldo_high", "rail_high", "wake_high"),
+}
 
 # The clamp's bench sets its own rails, so it takes the crossing's models and temperature only
 RAIL_FREE = ("clamp",)
@@ -96,7 +108,7 @@ def configuration():
     return path
 
 
-def run(config, bench, crossing, rail=None, temp=None, samples=0):
+def run(config, bench, crossing, rail=None, temp=None, samples=0, frame=None):
     name, corner, crossing_rail, crossing_temp, _ = crossing
     if rail is None:
         rail = crossing_rail
@@ -106,17 +118,27 @@ def run(config, bench, crossing, rail=None, temp=None, samples=0):
         temp = crossing_temp
     else:
         name = f"{name}, {temp} C"
-    out = BUILD / f"{bench}.{name.replace(', ', '.').replace(' ', '')}"
+    if frame is not None:
+        name = f"{name}, {frame[0]}"
+    out = BUILD / f"{bench}.{re.sub(r'[^0-9A-Za-z_.+-]', '', name.replace(', ', '.'))}"
     if samples:
         out = out.with_name(out.name + f".{samples}samples")
-    conditions = ["--at", f"temp={temp}"] if bench in RAIL_FREE else ["--at", f"vdd={rail}", "--at", f"temp={temp}"]
+    if frame is not None:
+        conditions = ["--at", f"temp={temp}"]
+        for key, value in frame[1].items():
+            conditions += ["--at", f"{key}={value}"]
+        views = []
+    else:
+        conditions = ["--at", f"temp={temp}"] if bench in RAIL_FREE else ["--at", f"vdd={rail}", "--at", f"temp={temp}"]
+        views = ["--schematic"]
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, *conditions,
-               "--schematic", "--samples", str(samples), "-j", "1", "--out", str(out.relative_to(ROOT))]
+               *views, "--samples", str(samples), "-j", "1", "--out", str(out.relative_to(ROOT))]
     process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = process.stdout.read()
     _, _, usage = os.wait4(process.pid, 0)
     out.with_suffix(out.suffix + ".log").write_text(text)
     result = {"bench": bench, "crossing": name, "text": text, "cpu_s": usage.ru_utime + usage.ru_stime,
+              "rows": FRAME_ROWS[frame[0]] if frame is not None else None,
               "command": " ".join(command[:3] + command[3:5 + len(conditions)])}
     if samples:
         result["samples"] = sample_values(out, bench)
@@ -151,7 +173,7 @@ def rows(result):
     found = []
     for line in result["text"].splitlines():
         match = ROW.match(line.strip())
-        if match:
+        if match and (result.get("rows") is None or match.group(1) in result["rows"]):
             found.append(f"{match.group(1)} {match.group(2)}")
     return "; ".join(found) or "no row"
 
@@ -208,10 +230,10 @@ def mismatch_table(results):
     return grid(header, lines)
 
 
-def document(results, spread):
+def document(results, spread, framed):
     crossings = "\n".join(f"   * - {name}\n     - {about}\n     - ``--corner {corner} --at vdd={rail} --at temp={temp}``"
                           for name, corner, rail, temp, about in CROSSINGS)
-    cpu = sum(result["cpu_s"] for result in results + spread) / 60
+    cpu = sum(result["cpu_s"] for result in results + spread + framed) / 60
     sampled = ", ".join(f"{bench} at {name}, {rail} V and {temp} C ({samples} samples)"
                         for bench, name, rail, temp, samples in MISMATCH)
     return f"""Crossings
@@ -220,9 +242,10 @@ def document(results, spread):
 The configured corners tie slow process to cold and a 1.5 V rail, and fast process to hot and a
 3.0 V rail, with the passives moving with the MOS. The supply blocks must also hold where these
 cross. We run the shortest bench of each supply block, the clamp's own bench and the comparator
-bench at four crossings. Every run is ``signoff sim`` on the schematics (``--schematic``), on a copy
-of the sign-off configuration that adds the two passive corners. ``make crossings`` repeats all of
-them and writes this page.
+bench at four crossings, and the whole macro's two binding frames where the passives cross the MOS.
+Every block run is ``signoff sim`` on the schematics (``--schematic``), on a copy of the sign-off
+configuration that adds the two passive corners. ``make crossings`` repeats all of them and writes
+this page.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +259,8 @@ Results
 -------
 
 A row is judged at the crossing's rail and temperature, which may differ from the row's own.
-pdown is run at its row's 1.8 V rail as well. Where passives cross the MOS, pdown at 1.8 V and the
-clamp's bench are also run at 0 and 70 C.
+pdown is run at its row's 1.8 V rail as well. Where passives cross the MOS, pdown at 1.8 V, the
+clamp's bench and ldo_dc are also run at 0 and 70 C.
 clamp_na is the current of a second clamp instance on its own 1.8 V source. The CPU time is that of
 the whole ``signoff sim`` run on one core.
 
@@ -252,7 +275,17 @@ both clamp instances afresh, so only ipd_na is given.
 
 {mismatch_table(spread)}
 
-The {len(results) + len(spread)} runs took {cpu:.1f} CPU minutes in all.
+Whole-macro frames
+------------------
+
+rf_decode runs at -6 dBm with 80% depth and at +10 dBm with 100% depth, at both crossings of passives
+against MOS and at 0 and 70 C, on every block's schematic with the demodulator's reduced extraction,
+as in sign-off (``--at pin_dbm=P --at depth=D --at temp=T``, without ``--schematic``). The rail is
+rectified from the carrier, so it is not set. Only the rows of the frame's own input level are given.
+
+{table(framed)}
+
+The {len(results) + len(spread) + len(framed)} runs took {cpu:.1f} CPU minutes in all.
 
 Reading the results
 -------------------
@@ -260,24 +293,50 @@ Reading the results
 {READING}"""
 
 
+def label(job):
+    bench, (name, *_), *rest = job
+    parts = [bench, name]
+    if len(rest) > 0 and rest[0] is not None:
+        parts.append(f"{rest[0]} V")
+    if len(rest) > 1 and rest[1] is not None:
+        parts.append(f"{rest[1]} C")
+    if len(rest) > 3 and rest[3] is not None:
+        parts.append(rest[3][0])
+    return ", ".join(parts)
+
+
 def main():
     parser = argparse.ArgumentParser(description="run the supply benches at the crossings and write doc/crossings.rst")
     parser.add_argument("--cores", type=int, default=2, help="runs at once, one core each")
-    cores = parser.parse_args().cores
+    parser.add_argument("--only", nargs="+", metavar="TEXT",
+                        help="run only the jobs whose bench and crossing hold one of these texts, and leave the page as it is")
+    arguments = parser.parse_args()
     config = configuration()
     by_name = {crossing[0]: crossing for crossing in CROSSINGS}
-    jobs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    jobs = [(bench, crossing) for bench in BENCHES if bench != "rf_decode" for crossing in CROSSINGS]
     jobs += [(bench, crossing, rail) for bench, rail in OWN_RAIL.items() for crossing in CROSSINGS]
     jobs += [(bench, by_name[name], rail, temp) for bench, rail in TEMPERATURE_ENDS.items()
              for name in PASSIVE_CROSSINGS for temp in TEMPERATURES]
-    # The mismatch runs are the longest, so they start first
+    # The frames and the mismatch runs are the longest, so they start first
+    frames = [("rf_decode", by_name[name], None, temp, 0, frame)
+              for name in PASSIVE_CROSSINGS for temp in TEMPERATURES for frame in FRAMES]
     sampled = [(bench, by_name[name], rail, temp, samples) for bench, name, rail, temp, samples in MISMATCH]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as pool:
-        finished = list(pool.map(lambda job: run(config, *job), sampled + jobs))
-    spread, results = finished[:len(sampled)], finished[len(sampled):]
+    if arguments.only:
+        chosen = [job for job in frames + sampled + jobs if any(text in label(job) for text in arguments.only)]
+        if not chosen:
+            raise SystemExit(f"crossings: no job matches {arguments.only}")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.cores) as pool:
+            for result in pool.map(lambda job: run(config, *job), chosen):
+                print(f"{result['bench']} {result['crossing']}: {figures(result)} [{rows(result)}] {result['cpu_s']:.0f} s")
+        return 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.cores) as pool:
+        finished = list(pool.map(lambda job: run(config, *job), frames + sampled + jobs))
+    framed = finished[:len(frames)]
+    spread = finished[len(frames):len(frames) + len(sampled)]
+    results = finished[len(frames) + len(sampled):]
     for result in finished:
         print(f"{result['bench']} {result['crossing']}: {figures(result)} [{rows(result)}] {result['cpu_s']:.0f} s")
-    DOC.write_text(document(results, spread))
+    DOC.write_text(document(results, spread, framed))
     print(f"wrote {DOC.relative_to(ROOT)}")
     return 0
 
