@@ -36,6 +36,7 @@ Xm5p pg su vss vss sg13_hv_nmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.7u ps=1.7u ; 
 Xmd su ng sx vss sg13_hv_nmos w=32u l=1u ng=4 ad=5.44p as=10.9p pd=34.7u ps=65u ; ends the kick once ng is up
 Xmdt sx t vss vss sg13_hv_nmos w=32u l=1u ng=4 ad=5.44p as=10.9p pd=34.7u ps=65u ; and once t is up, same size as md
 Xkeep su pdb pdb pdb sg13_hv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.7u ps=8.7u ; off-state leakage only
+Xmdl dl su vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds dl low through the kick, so VREF rises from below
 
 * BIAS OUTPUTS
 Xoldo ib_ldo ng vss vss sg13_hv_nmos w=96u l=4u ng=12 ad=16.3p as=19p pd=107u ps=120u ; 6 x I0
