@@ -47,6 +47,7 @@ Xodem ib_dem ng vss vss sg13_hv_nmos w=96u l=4u ng=12 ad=16.3p as=19p pd=107u ps
 Xsng ng pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; holds ng low in power-down, carries only leakage when off
 Xssu su pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; clears the kick node in power-down
 Xsref vref pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; grounds VREF in power-down
+Xsdl dl pd vss vss sg13_hv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; grounds dl in power-down
 Xspg pg pdb vrect vrect sg13_hv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.7u ps=2.7u ; pulls pg to the rail in power-down
 
 Cw_ng ng vss 5f
