@@ -37,8 +37,11 @@ rf_decode: extracted
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Supply benches and rf_decode's two frames at the crossings, into doc/crossings.rst (outside CI; the
+# eight frames take about 25 CPU minutes each, so give it the cores: make crossings CORES=8)
+CORES ?= 2
 crossings: extracted
-	$(PYTHON) scripts/crossings.py
+	$(PYTHON) scripts/crossings.py --cores $(CORES)
 
 # The demodulator model at every corner from -15 to +15 dBm and over notch edge times, into doc/sweep
 # (make -j3 sweep runs the corners side by side). signoff sim exits non-zero when a model row is

@@ -39,7 +39,8 @@ XMload_n load out 0 0 sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.6
 .control
 set num_threads=1
 save v(inp) v(inn) v(out)
-tran 20n 600u 0 20n
+* At 20 ns steps one mismatch sample in 30 stopped at a trip with a timestep too small
+tran 20n 600u 0 10n
 
 * LEVELS
 * out must be low at FILT's carrier level and high at its notch level at both ends

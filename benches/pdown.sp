@@ -26,9 +26,9 @@ Xclamp_alone clamp_rail 0 clamp
 * solver, and with KLU at reltol 1e-4. KLU at reltol 1e-3 converges at every corner and crossing at 0, 27
 * and 70 C, and agrees with reltol 1e-4 to 0.1% wherever that converges. On its own it found a false
 * solution with the rail at 0 V and 180 mA in one mismatch sample, and at ss MOS, wcs passives and 70 C
-* with the reference's follower, so the rail and PD are given nodesets.
+* with the reference's follower, so the rail, PD and the reference's mirror gate are given nodesets.
 .option klu reltol=1e-3
-.nodeset v(vrect)={vdd} v(pd)={vdd}
+.nodeset v(vrect)={vdd} v(pd)={vdd} v(xmacro.xreference.pg)={vdd}
 
 * Currents come from a transient, because a failed operating point falls back to one silently
 .control

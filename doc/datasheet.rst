@@ -88,8 +88,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure comes from the clean-clone CI run of commit 0229294 (``bash .ci/run``) unless its
-row says otherwise. Minimum and maximum are taken over tt, slow and fast, or over the mismatch
+The macro's figures come from ``signoff run signoff/haawakefront.toml`` of commit 7dac79e (the
+"signoff run"), and power-down current from ``signoff sim`` of its bench at 3070fa5. The
+demodulator configuration's figures (demod_frame, demod_top, demod_cw) come from the clean-clone CI
+run of commit 0229294, and no block that configuration simulates has changed since. Minimum and maximum are taken over tt, slow and fast, or over the mismatch
 samples at tt where the row says so, and typical is tt. "Reduced" marks runs that hold the
 demodulator's layout through its reduced extraction with every other block's schematic,
 "schematic" runs on schematics alone, and "model" the demodulator model of haawakefront/model.py.
@@ -115,14 +117,14 @@ demodulator's layout through its reduced extraction with every other block's sch
      - -6 dBm, 80%
      - 0.121 us
      - 0.121 us
-     - 0.160 us
+     - 0.155 us
      - 0.3 us
      - rf_decode, reduced
    * -
      - +10 dBm, 100%
-     - 0.142 us
+     - 0.140 us
      - 0.145 us
-     - 0.160 us
+     - 0.161 us
      - 0.3 us
      - rf_decode, reduced
    * - Bit errors at -9 dBm, 80%
@@ -187,33 +189,40 @@ demodulator's layout through its reduced extraction with every other block's sch
      -
      - 5.0 mV
      - reported
-     - comparator, schematic
+     - comparator, schematic, CI run of 0229294
    * - Comparator window, 3 sigma
      - 30 samples
      - 15.0 mV
      -
      - 18.8 mV
      - reported
-     - comparator, schematic
+     - comparator, schematic, CI run of 0229294
    * - VLDO deviation from 1.1 V, ripple included
      - -6 dBm, 80%
-     - 1.50%
-     - 1.50%
-     - 2.64%
+     - 1.00%
+     - 1.30%
+     - 1.69%
      - 5%
      - rf_decode, reduced
    * -
      - +10 dBm, 100%
-     - 1.70%
-     - 1.70%
-     - 3.48%
+     - 1.27%
+     - 1.53%
+     - 1.90%
      - 5%
      - rf_decode, reduced
    * -
-     - DC-fed rail, 30 mismatch samples
-     - 0.02%
+     - both frames at the passives-against-MOS crossings, 0 and 70 C
+     - 2.53%
      -
-     - 0.85%
+     - 2.93%
+     - 5%
+     - ``make crossings``, reduced
+   * -
+     - DC-fed rail, 30 mismatch samples
+     - 0.00%
+     -
+     - 1.77%
      - 5%
      - ldo_dc, schematic
    * - VRECT at +10 dBm
@@ -225,43 +234,50 @@ demodulator's layout through its reduced extraction with every other block's sch
      - rf_decode, reduced
    * - Wake-up, PD release to VLDO within 2% and RST_N high
      - -6 dBm
-     - 5.57 us
-     - 6.51 us
-     - 9.21 us
+     - 4.26 us
+     - 6.26 us
+     - 8.79 us
      - 20 us
      - rf_decode, reduced
    * -
      - +10 dBm
-     - 4.87 us
-     - 6.72 us
-     - 9.76 us
+     - 4.06 us
+     - 6.26 us
+     - 9.05 us
      - 20 us
      - rf_decode, reduced
    * - POR release after field-on, empty rail
      - -6 dBm, tt
      -
-     - 20.4 us
+     - 20.5 us
      -
      - 25 us
      - fieldon, reduced
    * - Reference start-up
      - slow rail ramp and PD release
-     - 2.12 us
-     - 2.12 us
-     - 3.97 us
+     - 2.82 us
+     - 3.48 us
+     - 4.87 us
      - 10 us
      - startup, schematic
+   * - Reference follower loop phase margin
+     - rail 1.5 to 3.0 V
+     - 63.7 deg
+     - 65.7 deg
+     - 67.4 deg
+     - 45 deg
+     - reference_loop, schematic
    * - LDO phase margin
      - rail 1.5 to 3.0 V, with and without the demodulator's draw
-     - 58.8 deg
-     - 62.3 deg
-     - 66.7 deg
+     - 62.9 deg
+     - 65.4 deg
+     - 66.1 deg
      - 45 deg
      - ldo_loop, schematic
    * - Quiescent current
      - DC-fed 2.0 V rail, no carrier, less load and clamp
      -
-     - 2.35 uA
+     - 2.38 uA
      -
      - 6 uA
      - quiescent, schematic
@@ -288,9 +304,9 @@ demodulator's layout through its reduced extraction with every other block's sch
      - device_voltages, reduced
    * - Largest thin-oxide voltage
      - the same cases
-     - 1.09 V
-     - 1.10 V
-     - 1.11 V
+     - 1.31 V
+     - 1.42 V
+     - 1.50 V
      - 1.65 V
      - device_voltages, reduced
 
@@ -300,18 +316,18 @@ Curves
 .. figure:: pw_error_vs_power.png
 
    Low-pulse width error against input power: the model over -15 to +15 dBm at every corner
-   (``make sweep``, doc/sweep) with the rf_decode points of the CI run on transistors.
+   (``make sweep``, doc/sweep) with the rf_decode points of the signoff run on transistors.
 
 .. figure:: supplies_vs_power.png
 
    VRECT and the RF peak at the demodulator's pin against input power, from the model bench's
    front run with 11 uA on the rail (doc/sweep), and VLDO's largest deviation in the rf_decode runs
-   of the CI run (reduced).
+   of the signoff run (reduced).
 
 .. figure:: rf_decode_tt_m6dbm.png
 
-   Wake-up and frame at tt, -6 dBm and 80% depth (rf_decode of the CI run, reduced). PD falls at
-   2 us, RST_N rises 6.5 us later and the delimiter starts at 21.5 us.
+   Wake-up and frame at tt, -6 dBm and 80% depth (rf_decode of the signoff run, reduced). PD falls
+   at 2 us, RST_N rises 6.3 us later and the delimiter starts at 21.5 us.
 
 .. figure:: comparator_trips.png
 
@@ -333,8 +349,8 @@ These items are open in signoff/pending, with their best figures.
 - Slow notch edges. The model loses 5 bits at slow, 0 dBm and 80% depth with 2.06 us edges
   (0.33 Tari), and its width error passes 0.3 us from 1 us edges. At the frames' 0.2 us edges it
   decodes every power from -15 to +15 dBm.
-- The LDO under lv against hv skew: 20.9% at tt with lv slow against hv fast, against 5%.
-- The clamp's knee at ss MOS with bcs passives: it sinks 0.5 mA only from 3.106 V at 0 C, so the rail
-  would probably pass 3.0 V there at +10 dBm.
+- The LDO under lv against hv skew: 22.4% at tt with lv fast against hv slow, against 5%.
+- The clamp's knee at ss MOS with bcs passives: the rail reaches 3.100 V at 0 C and 3.122 V at 70 C
+  in the +10 dBm frame there, against rail_high's 3.0 V.
 - The rail in power-down under a +10 dBm carrier reaches 3.187 V at slow, against rail_high's 3.0 V.
 - The model's planted fault is not in the configuration yet.

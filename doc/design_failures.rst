@@ -33,9 +33,9 @@ Multiplier and clamp
   back the deeper notch sag of the wider shunt, let the rail stall under 1.8 V during field-on at the
   same crossing, so it stays 1 pF.
 - **Clamp knee above 3.0 V at ss MOS with bcs passives.** The clamp bench needs 3.11 V at 0 C for
-  0.5 mA at that crossing, before and after the shunt change, so the rail would probably pass
-  rail_high's 3.0 V at +10 dBm there. No frame runs at a crossing. It is not mended yet and is listed
-  in signoff/pending.
+  0.5 mA at that crossing, before and after the shunt change. rf_decode's +10 dBm frame there puts
+  the rail at 3.100 V at 0 C and 3.122 V at 70 C (``make crossings``), over rail_high's 3.0 V. It is
+  not mended yet and is listed in signoff/pending.
 
 - **Rail overshoot while a strong carrier pumps it up.** In the device bench the +10 dBm carrier pumps
   the rail from 2.2 V with the shunt's gate empty, and at slow the rail reaches 3.187 V before the gate
@@ -116,13 +116,59 @@ Reference, LDO and POR
   power-down state VLDO stays between -6.2 and +67 mV at every corner (device_voltages, CI run). At
   fast the start-up bench then stopped with a timestep too small as RST_N rose on the slow rail ramp
   (w = 1 and 2 um failed, 4 um ran). With the LDO loop's new PI values it runs at every corner.
+- **VLDO 6% low at ff MOS, wcs passives and 70 C.** The configured corners pair ff MOS with bcs
+  passives and ss MOS with wcs, where the resistor's shift of VREF partly cancels the transistors'.
+  The crossings had run ldo_dc at 27 C only and no frame at all. At rc_wcs_mos_ff and 70 C, rf_decode
+  gave 5.83% at -6 dBm and 6.25% at +10 dBm, both decoded without error, and ldo_dc on a 2.0 V rail
+  4.28% (1.59% at 0 C, 1.27% and 2.22% at rc_bcs_mos_ss at 0 and 70 C). In the frames VLDO sat near
+  1.050 V with about 1% of notch ripple on top. The cause was ml, the diode-connected lv PMOS of the
+  threshold difference. At ff and 70 C its Vsg, and so its Vsd, fell to 26 mV, under one VT, so it
+  left saturation. VREF then moved by about one VT for each e-fold of I0, against 0.4 VT with ml
+  saturated, and I0 follows rhigh, whose wcs value is 25% above typical. In scratch sweeps of VREF
+  over ss, tt and ff, the three rhigh corners and 0, 27 and 70 C, VREF spread by +-3.22%. Raising
+  ml's current density gives it Vsd but loses the PTAT that cancels the threshold difference's
+  CTAT (+-3.1 to 5.9% for three smaller ml). A larger mh, tried to lower its slope factor, moved its
+  Vsg by 1.65 VT per e-fold, so the hv device's slope is intrinsic and that was dropped. ml's drain
+  now goes to its own node, dl, and an lv PMOS follower drives VREF from dl, so ml's Vsd is its Vsg
+  plus the follower's. ml was halved to keep VREF flat over temperature, and the LDO divider moved to
+  870 and 596 um for VREF's 0.448 V. The sweep's spread is now +-1.40%, and ldo_dc at rc_wcs_mos_ff
+  reads 1.04% and 0.83% at 0 and 70 C. The follower's pole sat near the new loop's crossover, because
+  ml's gate loads VREF with about 0.15 pF, and the loop had 44 deg. A twice larger follower current
+  did not help, and 0.3 pF on dl gives 63.6 to 67.4 deg (reference_loop). With that loop, a release
+  at fast on a 1.5 V rail took VLDO 15.2 us to come within 2%. ml had charged dl to near t while VREF
+  was held low, the follower then let its bias pull VREF to about 0.7 V, and dl came back only on
+  mn3's 10 nA. mdl now holds dl low while the kick runs, and that case takes 4.1 us. ml then sees
+  up to 1.498 V from source to drain at slow in device_voltages' release on a 3.0 V rail, under the
+  1.65 V rating. Holding dl at VREF through the kick instead took 16.6 us at ss MOS, bcs passives and
+  70 C on a 1.5 V rail. With dl floating in power-down, ldo_dc at rc_wcs_mos_ff and 70 C found a false
+  operating point (VREF at 10 V) and the release deck stopped on a too small timestep at tt, so xsdl
+  grounds dl in power-down. The frames at both crossings and both temperature ends are in
+  doc/crossings.rst.
+- **Nodeset rejected.** ngspice 45 gave ".nodeset syntax error" for a braced expression on any node
+  but the one that ldo_loop first used, so the loop benches set ng and VLDO only. Their operating
+  points land in the running state at every corner and rail without the pg term.
+- **False operating points in power-down.** With the follower in the reference, pdown's operating
+  point at slow, 70 C and 1.8 V came out with the rail at 0 V, and the transient from it read 114 uA
+  (signoff run of 7dac79e). A nodeset on PD as well fixed that case but sent one of 30 mismatch
+  samples at rc_wcs_mos_ff and 70 C to the same false solution, and the transient then stopped on a
+  too small timestep. With the reference's mirror gate pg also set to the rail, every corner and both
+  passive crossings at 0, 27 and 70 C on 1.5, 1.8 and 2.0 V rails converge, and so do both sets of
+  30 samples run (rc_wcs_mos_ff at 70 C, rc_bcs_mos_ss at 0 C). ``make crossings`` had counted the
+  stopped sample's figure, printed from failed measures, as -0 nA. It now leaves such a sample out
+  and gives the count of failed samples.
+- **Comparator bench stopped at a trip.** The comparator bench takes its bias from the reference, and
+  with the follower in place one tt mismatch sample in 30 stopped with a too small timestep at a
+  trip, so the offset and window rows printed nothing in the signoff run. At 10 ns steps every tt
+  sample runs, at 25 CPU seconds a sample, about twice the time at 20 ns. One slow sample in 30 still
+  stops at a trip (signoff sim, outside CI, which draws samples at tt only).
 
 Reference under lv/hv and n/p skew
 ----------------------------------
 
 VREF rests on Vsg(hv PMOS) - Vsg(lv PMOS). The kit's ss and ff move both thresholds together, but
-with the lv libraries slow and the hv libraries fast VLDO is off by 20.9% (skew bench, tt). Any core
-built on MOS thresholds alone moves with one of the two skews, so the attempts below take VREF from
+with the lv libraries fast and the hv libraries slow VLDO is off by 22.4%, and by 21.5% the other way
+(skew bench, tt; 20.9% before ml had its follower). Any core built on MOS thresholds alone moves
+with one of the two skews, so the attempts below take VREF from
 the kit's vertical PNP (pnpMPA). Each was run in scratch decks, outside the macro, on the ldo_dc,
 skew and start-up benches with the attempt in place of the reference. The reference in ip/ stays the
 MOS core, so every binding LDO row still runs on it.

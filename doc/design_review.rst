@@ -122,7 +122,7 @@ Second review
    * - C3
      - high
      - VREF rests on Vsg(hv) - Vsg(lv). The kit's ss and ff move both together, but lv and hv come
-       from separate process steps and can move apart. With lv slow and hv fast VREF moves 21%.
+       from separate process steps and can move apart. With lv and hv skewed apart VLDO moves 21 to 22%.
      - None in the design yet. Three bandgap cores were tried in scratch decks (see V9). The case is
        kept as a row.
      - ldo_skew (own row, typical, failing and listed in signoff/pending)
@@ -212,7 +212,7 @@ the whole macro at the span's ends were made. The findings below went into the n
      - quiescent_current
    * - V9
      - medium
-     - With lv fast against hv slow VREF rises about 21%, and VLDO reaches about 1.33 V, over the
+     - With lv fast against hv slow VREF rises about 22%, and VLDO reaches about 1.35 V, over the
        thin-oxide rating of every device on VLDO.
      - None in the design yet. Three bandgap cores on the kit's pnpMPA were tried in scratch decks. All
        held VLDO within 0.5% under every skew. The first started too slowly, the second fails a fast
@@ -293,7 +293,7 @@ stay in signoff/pending.
      - The bench judges every state from 1.5 to 3.0 V with and without the demodulator's largest
        measured draw (6.7 uA), the bias inputs as their own devices, and prints the worst with its
        state, where it also takes the load and rail steps. The PI resistor went from 2.5 to 1.9 Mohm
-       and its capacitor from 2.5 to 3.3 pF. The worst state, 3.0 V with the full draw, now has 58.8
+       and its capacitor from 2.5 to 3.3 pF. The worst state, 3.0 V with the full draw, now has 62.9
        deg at slow.
      - ldo_stability (every corner, worst state printed); demod_draw (signoff sim); ldo_low, ldo_high, wake_low and
        wake_high; ldo_loop at the crossings
@@ -376,3 +376,22 @@ ends of the span in the macro, but not the wake inside a notch at +10 dBm, so W4
        0.2 us edges at every corner. The width error grows with edge time and passes 0.3 us from
        1 us edges; at slow, 0 dBm, 80% depth and 2.06 us edges (0.33 Tari) the model loses 5 bits.
      - doc/sweep edge tables (``make sweep``); slow_edges in signoff/pending
+
+Review of the LDO at the crossings
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - ff MOS, wcs passives, 70 C: VLDO 5.8% and 6.2% off in both frames, because VREF's
+       diode-connected lv PMOS left saturation.
+     - A follower holds its drain lower. reference_loop shows the new loop's margin.
+     - doc/crossings.rst; reference_stability; ldo_low, ldo_high

@@ -94,8 +94,12 @@ READING = """- The clamp sinks 0.5 mA near 2.8 V at typical, so at a 3.0 V rail 
   onset. At 1.8 V the clamp leaks most there at 70 C, where the shunt's subthreshold current sets
   pdown. That case is also run with mismatch.
 - With ss MOS and bcs resistors the knee rises. The clamp bench puts the 0.5 mA point above 3.0 V
-  at rc_bcs_mos_ss, so at +10 dBm the rail would sit above rail_high's limit there. No frame runs
-  at that crossing, because the sign-off corners do not cross passives with the MOS.
+  at rc_bcs_mos_ss, and the +10 dBm frames there take the rail over rail_high's limit at 0 and 70 C.
+  The case is listed in signoff/pending.
+- VREF moves with the MOS and, through the bias current, with rhigh, and the two crossings move it
+  most: ldo_dc puts VLDO about 1% low at rc_wcs_mos_ff and 2% high at rc_bcs_mos_ss. The frames add
+  the notches' ripple and the demodulator's draw on top, and stay under 3% at both crossings and
+  both temperature ends.
 """
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*:\s*(.*?)(?: at \S+.*)?$")
@@ -145,12 +149,20 @@ def run(config, bench, crossing, rail=None, temp=None, samples=0, frame=None):
     return result
 
 
+# A sample whose ngspice run stopped still prints its figures, from measures that failed
+FAILED_RUN = re.compile(r"simulation\(s\) aborted|^Error", re.MULTILINE)
+
+
 def sample_values(out, bench):
     values = []
     for log in sorted((out / "spec" / bench).glob("*_sample_*/run.log"),
                       key=lambda path: int(path.parent.name.rsplit("_", 1)[1])):
+        text = log.read_text()
+        if FAILED_RUN.search(text):
+            values.append({"failed": True})
+            continue
         values.append({key: float(value) for key, value in
-                       re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE)})
+                       re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)})
     return values
 
 
@@ -216,15 +228,17 @@ def mismatch_table(results):
     lines = []
     for result in results:
         key = BENCHES[result["bench"]][0]
-        drawn = [sample[key] for sample in result["samples"] if key in sample]
+        drawn = [sample[key] for sample in result["samples"] if key in sample and not sample.get("failed")]
+        failed = len(result["samples"]) - len(drawn)
+        count = f"{len(drawn)}, {failed} failed" if failed else str(len(drawn))
         nominal = figures(result).get(key, "none")
         if len(drawn) < 2:
-            lines.append((result["bench"], result["crossing"], key, str(len(drawn)), number(nominal),
+            lines.append((result["bench"], result["crossing"], key, count, number(nominal),
                           "", "", "", "", f"{result['cpu_s']:.0f}"))
             continue
         mean = statistics.mean(drawn)
         sigma = statistics.stdev(drawn)
-        lines.append((result["bench"], result["crossing"], key, str(len(drawn)), number(nominal),
+        lines.append((result["bench"], result["crossing"], key, count, number(nominal),
                       number(mean), number(sigma), number(max(drawn)), number(mean + 3 * sigma),
                       f"{result['cpu_s']:.0f}"))
     return grid(header, lines)
