@@ -88,10 +88,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-The macro's figures come from ``signoff run signoff/haawakefront.toml`` of commit 7dac79e (the
-"signoff run"), and power-down current from ``signoff sim`` of its bench at 3070fa5. The
-demodulator configuration's figures (demod_frame, demod_top, demod_cw) come from the clean-clone CI
-run of commit 0229294, and no block that configuration simulates has changed since. Minimum and maximum are taken over tt, slow and fast, or over the mismatch
+Both configurations' figures come from a clean-clone CI run of commit fe80e06 (the "CI run").
+Minimum and maximum are taken over tt, slow and fast, or over the mismatch
 samples at tt where the row says so, and typical is tt. "Reduced" marks runs that hold the
 demodulator's layout through its reduced extraction with every other block's schematic,
 "schematic" runs on schematics alone, and "model" the demodulator model of haawakefront/model.py.
@@ -185,18 +183,18 @@ demodulator's layout through its reduced extraction with every other block's sch
      - model bench, reduced
    * - Comparator offset, 3 sigma
      - 30 samples
-     - -5.0 mV
+     - -4.6 mV
      -
      - 5.0 mV
      - reported
-     - comparator, schematic, CI run of 0229294
+     - comparator, schematic, CI run
    * - Comparator window, 3 sigma
      - 30 samples
-     - 15.0 mV
+     - 15.5 mV
      -
-     - 18.8 mV
+     - 19.2 mV
      - reported
-     - comparator, schematic, CI run of 0229294
+     - comparator, schematic, CI run
    * - VLDO deviation from 1.1 V, ripple included
      - -6 dBm, 80%
      - 1.00%
@@ -316,17 +314,17 @@ Curves
 .. figure:: pw_error_vs_power.png
 
    Low-pulse width error against input power: the model over -15 to +15 dBm at every corner
-   (``make sweep``, doc/sweep) with the rf_decode points of the signoff run on transistors.
+   (``make sweep``, doc/sweep) with the rf_decode points of the CI run on transistors.
 
 .. figure:: supplies_vs_power.png
 
    VRECT and the RF peak at the demodulator's pin against input power, from the model bench's
    front run with 11 uA on the rail (doc/sweep), and VLDO's largest deviation in the rf_decode runs
-   of the signoff run (reduced).
+   of the CI run (reduced).
 
 .. figure:: rf_decode_tt_m6dbm.png
 
-   Wake-up and frame at tt, -6 dBm and 80% depth (rf_decode of the signoff run, reduced). PD falls
+   Wake-up and frame at tt, -6 dBm and 80% depth (rf_decode of the CI run, reduced). PD falls
    at 2 us, RST_N rises 6.3 us later and the delimiter starts at 21.5 us.
 
 .. figure:: comparator_trips.png
@@ -354,3 +352,5 @@ These items are open in signoff/pending, with their best figures.
   in the +10 dBm frame there, against rail_high's 3.0 V.
 - The rail in power-down under a +10 dBm carrier reaches 3.187 V at slow, against rail_high's 3.0 V.
 - The model's planted fault is not in the configuration yet.
+- One slow mismatch sample in 30 of the comparator bench stops at a trip with a too small timestep,
+  so its offset and window are not measured (outside CI, which draws those samples at tt only).

@@ -20,51 +20,47 @@ notch is flagged, and a comparator whose hysteresis is set by a steered share of
 
 ## Results
 
-The macro's rows come from `signoff run signoff/haawakefront.toml` of commit 7dac79e on this machine
-(the "signoff run"), with powerdown_current from `signoff sim` of that bench after its nodeset was
-mended in 3070fa5. The demodulator configuration's rows come from a clean-clone `.ci/run` of commit
-0229294 (the "CI run"), and no block that configuration simulates has changed since. The macro's rows
-simulate every block's schematic with the demodulator's layout, from Magic's extraction reduced as
-described below ("reduced"). In the CI run the demodulator's configuration ended SIGNOFF PASS. In the
-signoff run the macro's configuration failed on powerdown_current at slow and 70 C, where the bench's
-operating point came out as a false solution with the rail at 0 V, and left only ldo_skew open
-otherwise. Everything not met is listed in `signoff/pending`. The datasheet, with min, typical and max
+Both configurations' rows come from a clean-clone `.ci/run` of commit fe80e06 on this machine (the
+"CI run"). The macro's rows simulate every block's schematic with the demodulator's layout, from
+Magic's extraction reduced as described below ("reduced"). In the CI run the demodulator's
+configuration ended SIGNOFF PASS, and the macro's configuration ended SIGNOFF OPEN with ldo_skew its
+one open row. Everything not met is listed in `signoff/pending`. The datasheet, with min, typical and max
 over the corners and the main curves, is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | signoff run, reduced |
-| decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | signoff run, reduced |
-| pulse_low: -6 dBm | 0.3 us | 0.155 us (tt 0.121, fast 0.145) | slow | signoff run, reduced |
-| pulse_high: +10 dBm | 0.3 us | 0.161 us (tt 0.145, fast 0.140) | slow | signoff run, reduced |
-| ldo_low, ldo_high | 5% | 1.69% at -6 dBm, 1.90% at +10 dBm (tt 1.30 and 1.53, slow 1.00 and 1.27) | fast | signoff run, reduced |
+| function_typical, decode_low: bit errors, -6 dBm, 80% | 0 | 0 | tt, slow, fast | CI run, reduced |
+| decode_high: bit errors, +10 dBm, 100% | 0 | 0 | tt, slow, fast | CI run, reduced |
+| pulse_low: -6 dBm | 0.3 us | 0.155 us (tt 0.121, fast 0.145) | slow | CI run, reduced |
+| pulse_high: +10 dBm | 0.3 us | 0.161 us (tt 0.145, fast 0.140) | slow | CI run, reduced |
+| ldo_low, ldo_high | 5% | 1.69% at -6 dBm, 1.90% at +10 dBm (tt 1.30 and 1.53, slow 1.00 and 1.27) | fast | CI run, reduced |
 | ldo_low, ldo_high at the passives-against-MOS crossings, 0 and 70 C (recorded, no row) | 5% | 2.93%, 0 bit errors, pulse error at most 0.170 us | ff MOS, wcs passives, 0 C, +10 dBm | `make crossings`, reduced (doc/crossings.rst) |
-| rail_high | 3.0 V | 2.894 V | slow | signoff run, reduced |
+| rail_high | 3.0 V | 2.894 V | slow | CI run, reduced |
 | rail_high at the crossings (recorded, no row) | 3.0 V | 3.122 V, not met | ss MOS, bcs passives, 70 C | `make crossings`, reduced (doc/crossings.rst) |
-| wake_low, wake_high | 20 us | 8.79 us at -6 dBm, 9.05 us at +10 dBm | slow | signoff run, reduced |
-| wake_pulse_decode, wake_pulse_width (own), -6 dBm | 0, 0.3 us | 0 errors, 0.075 us | tt | signoff run, reduced |
+| wake_low, wake_high | 20 us | 8.79 us at -6 dBm, 9.05 us at +10 dBm | slow | CI run, reduced |
+| wake_pulse_decode, wake_pulse_width (own), -6 dBm | 0, 0.3 us | 0 errors, 0.075 us | tt | CI run, reduced |
 | the same case at +10 dBm on a 2.8 V rail (recorded, no row) | 0, 0.3 us | 0 errors, 0.375 us at tt; the delimiter found 2.28 us late at slow | tt, slow | wake_pulse deck outside CI (doc/top_span.rst), reduced, not met |
 | top of the span: +10 dBm, 80% at every corner, +5 and 0 dBm at fast (recorded, no row) | 0, 0.3 us | 0 errors, 0.166 us (0 dBm, fast) | fast | `make top_span`, doc/top_span/second_threshold.txt, reduced |
-| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors | tt | signoff run, reduced |
-| por_fieldon (stretch) | 25 us | 20.5 us | tt | signoff run, reduced |
-| reference_startup, both cases | 10 us | 4.87 us (tt 3.48, fast 2.82) | slow | signoff run, schematic |
-| reference_stability (own), follower loop, rail from 1.5 to 3.0 V | 45 deg | 63.7 deg (tt 65.7, slow 67.4) | fast | signoff run, schematic |
-| quiescent_current, PD released by an edge | 6 uA | 2.38 uA, RST_N high, VLDO within 5% | tt | signoff run, schematic |
-| powerdown_current | 300 nA | 57.4 nA | fast, 70 C | `signoff sim` of pdown at 3070fa5, schematic, every corner at 0 and 70 C |
+| decode_sensitivity (stretch): -9 dBm | 0 | 0 errors | tt | CI run, reduced |
+| por_fieldon (stretch) | 25 us | 20.5 us | tt | CI run, reduced |
+| reference_startup, both cases | 10 us | 4.87 us (tt 3.48, fast 2.82) | slow | CI run, schematic |
+| reference_stability (own), follower loop, rail from 1.5 to 3.0 V | 45 deg | 63.7 deg (tt 65.7, slow 67.4) | fast | CI run, schematic |
+| quiescent_current, PD released by an edge | 6 uA | 2.38 uA, RST_N high, VLDO within 5% | tt | CI run, schematic |
+| powerdown_current | 300 nA | 57.4 nA | fast, 70 C | CI run, schematic, every corner at 0 and 70 C |
 | powerdown_current at the crossings | 300 nA | 145.6 nA, worst of 30 mismatch samples 160.7 nA | ff MOS, wcs passives, 70 C | `make crossings`, schematic (doc/crossings.rst) |
-| ldo_stability, worst of the rail from 1.5 to 3.0 V with and without the demodulator's 6.7 uA draw | 45 deg | 62.9 deg at a 3.0 V rail with the full draw (tt 65.4, fast 66.1) | slow | signoff run, schematic |
-| ldo_mismatch, 30 samples | 5% | 1.77% | tt | signoff run, schematic |
-| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.260 us | tt | signoff run, demodulator alone, reduced |
-| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -5.0 to +5.0 mV, hysteresis 15.0 to 18.8 mV (3 sigma) | tt | CI run of 0229294, schematic |
+| ldo_stability, worst of the rail from 1.5 to 3.0 V with and without the demodulator's 6.7 uA draw | 45 deg | 62.9 deg at a 3.0 V rail with the full draw (tt 65.4, fast 66.1) | slow | CI run, schematic |
+| ldo_mismatch, 30 samples | 5% | 1.77% | tt | CI run, schematic |
+| decode_mismatch, pulse_mismatch, 8 samples | 0, 0.3 us | 0 errors, 0.260 us | tt | CI run, demodulator alone, reduced |
+| comparator_offset, comparator_hysteresis (reported), 30 samples | | offset -4.6 to +5.0 mV, hysteresis 15.5 to 19.2 mV (3 sigma) | tt | CI run, schematic |
 | demod_frame (demodulator configuration) | 0.3 us | 0.239 us, 0 bit errors at every corner and both RF levels | fast, 1.1 V | CI run, reduced |
 | demod_cw_decode, demod_cw_pulse (own) | 0, 0.3 us | 0 errors, 0.297 us | slow | CI run, reduced |
 | demod_top_span_decode, demod_top_span_pulse (own), 2.14 V peak, 25.8% depth | 0, 0.3 us | 0 errors, 0.080 us (tt 0.075, slow 0.061) | fast | CI run, reduced |
-| device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | signoff run, reduced |
-| device_lv_* (own) | 1.65 V | 1.498 V, the reference's ml from source to drain while the start-up kick holds dl low on a 3.0 V rail (tt 1.417, fast 1.305) | slow | signoff run, reduced |
-| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO stayed between -6.2 and +67 mV in the CI run of 8d35a93 | slow | signoff run, reduced |
-| ldo_skew (own) | 5% | 22.4% with lv fast against hv slow; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | signoff run, schematic, not met |
-| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | 0 errors at every corner, 0.114 us (tt 0.096, slow 0.090) | fast | signoff run, model |
-| model_agreement | 0.1 us | 0.074 us (tt 0.050, slow 0.038) | fast | signoff run, model against the reduced extraction |
+| device_hv_* (own), power-down under +10 dBm, running through a 100% notch, release on 3.0 V | 3.3 V | 3.187 V (the rail in power-down under the carrier) | slow | CI run, reduced |
+| device_lv_* (own) | 1.65 V | 1.498 V, the reference's ml from source to drain while the start-up kick holds dl low on a 3.0 V rail (tt 1.417, fast 1.305) | slow | CI run, reduced |
+| device_well_forward (own) | -0.3 V | -0.263 V, the multiplier's XD3 well in power-down under the carrier, where VLDO stayed between -6.2 and +67 mV in the CI run of 8d35a93 | slow | CI run, reduced |
+| ldo_skew (own) | 5% | 22.4% with lv fast against hv slow; three bandgap attempts in scratch decks held VLDO within 0.5% under the skews, but none is finished (design failures notes) | tt | CI run, schematic, not met |
+| model_decode, model_pulse: -6 to +10 dBm, 80% and 100% | 0, 0.3 us | 0 errors at every corner, 0.114 us (tt 0.096, slow 0.090) | fast | CI run, model |
+| model_agreement | 0.1 us | 0.074 us (tt 0.050, slow 0.038) | fast | CI run, model against the reduced extraction |
 
 The demodulator is drawn (layout/demod.tcl). A `signoff run signoff/demod.toml --only drc,lvs,pex,faults`
 of this layout passes the kit's KLayout DRC with no error, LVS in netgen, capacitance-only extraction
@@ -94,7 +90,7 @@ the MOS at 0 and 70 C.
 
 ![rf_decode at tt, -6 dBm, 80% depth](doc/rf_decode_tt_m6dbm.png)
 
-The plot is the rf_decode run at tt, -6 dBm and 80% depth of the signoff run (reduced). The rail
+The plot is the rf_decode run at tt, -6 dBm and 80% depth of the CI run (reduced). The rail
 starts at 1.8 V, PD falls at 2 us, RST_N rises 6.3 us later and the delimiter starts at 21.5 us.
 
 ## Ports
@@ -138,35 +134,37 @@ demodulator several times slower.
 
 Loading the devices takes about 80% of a frame, so its cost follows the device count, and the
 carrier sets the number of time points. The figures below are CPU minutes of each ngspice process,
-read with ps every 15 s while the CI run went on (outside `.ci/run`, which records each configuration's
-total). Nothing else ran on the machine during the CI run.
+read with ps every 15 s while the clean-clone CI run of 0229294 went on (outside `.ci/run`, which
+records each configuration's total). Nothing else ran on the machine during that run. The last
+column is the wall time of each run in the CI run of fe80e06, as `scripts/cpu_minutes.py` prints it;
+each ngspice run uses one thread, so its CPU time is no more than its wall time.
 
-| Bench | Runs | CPU minutes a run | Where measured |
-|---|---|---|---|
-| rf_decode | 7 | 21.2 at -9 dBm, 22.0 to 22.6 at -6 dBm, 26.1 to 26.6 at +10 dBm | CI run |
-| wake_pulse | 1 | 13.5 | CI run |
-| fieldon | 1 | 9.3 | CI run |
-| demod_mc, demodulator alone, reduced | 8 samples | 2.1 to 2.4 | CI run |
-| demod_frame, demod_cw and demod_top, reduced | 10 | 2.2 to 3.0 | CI run |
-| model bench (block runs and the demod_mc frame) | 3 corners | about 6.4 (front 3.3 to 3.5, edges 0.8, comparator under 0.1, transistor frame 2.1 to 2.4) | CI run |
-| device_voltages | 3 corners | 6.4 to 6.6 (the 15 us carrier deck) | CI run |
-| startup, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run |
-| comparator, 10 ns steps | 30 samples | 0.42 | ngspice alone, one sample at tt |
-| reference_loop | 3 corners | 0.08 | ngspice alone at tt |
-| crossings, eight rf_decode frames at the passive crossings (outside CI) | 8 | 22.7 to 28.1 | `make crossings CORES=8`, eight frames sharing the 8 cores |
-| clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim |
-| top_span, five rf_decode runs with 80% notches (outside CI) | 5 | 26.3 to 29.1 (ngspice's analysis time, 11 runs sharing the 8 cores, reduction before the five-piece chains) | `make top_span LABEL=first_threshold` |
-| wake_pulse at +10 dBm on a 2.8 V rail (outside CI) | 1 a case | 16.0 to 16.3 | hand runs of the wake_pulse deck (doc/top_span.rst) |
-| make sweep (model bench at every corner and the model's sweeps, outside CI) | 3 corners | 6.1 at tt; 13.0 for slow and fast together | `make sweep` into doc/sweep |
+| Bench | Runs | CPU minutes a run | Where measured | Wall minutes a run, CI run of fe80e06 |
+|---|---|---|---|---|
+| rf_decode | 7 | 21.2 at -9 dBm, 22.0 to 22.6 at -6 dBm, 26.1 to 26.6 at +10 dBm | CI run of 0229294 | 18.5 to 25.4 |
+| wake_pulse | 1 | 13.5 | CI run of 0229294 | 12.0 |
+| fieldon | 1 | 9.3 | CI run of 0229294 | 8.1 |
+| demod_mc, demodulator alone, reduced | 8 samples | 2.1 to 2.4 | CI run of 0229294 | 2.2 to 2.6 |
+| demod_frame, demod_cw and demod_top, reduced | 10 | 2.2 to 3.0 | CI run of 0229294 | 2.0 to 2.8 |
+| model bench (block runs and the demod_mc frame) | 3 corners | about 6.4 (front 3.3 to 3.5, edges 0.8, comparator under 0.1, transistor frame 2.1 to 2.4) | CI run of 0229294 | |
+| device_voltages | 3 corners | 6.4 to 6.6 (the 15 us carrier deck) | CI run of 0229294 | |
+| startup, ldo_dc, ldo_loop, pdown, quiescent, skew | 1 to 30 | under 0.3 | CI run of 0229294 | 0.0 to 0.2 (skew not timed) |
+| comparator, 10 ns steps | 30 samples | 0.42 | ngspice alone, one sample at tt | 0.3 to 0.4 |
+| reference_loop | 3 corners | 0.08 | ngspice alone at tt | 0.1 |
+| crossings, eight rf_decode frames at the passive crossings (outside CI) | 8 | 22.7 to 28.1 | `make crossings CORES=8`, eight frames sharing the 8 cores | |
+| clamp, demod_draw (no row, so not run by `signoff run`) | 1 a corner | 0.1 to 0.6 | signoff sim | |
+| top_span, five rf_decode runs with 80% notches (outside CI) | 5 | 26.3 to 29.1 (ngspice's analysis time, 11 runs sharing the 8 cores, reduction before the five-piece chains) | `make top_span LABEL=first_threshold` | |
+| wake_pulse at +10 dBm on a 2.8 V rail (outside CI) | 1 a case | 16.0 to 16.3 | hand runs of the wake_pulse deck (doc/top_span.rst) | |
+| make sweep (model bench at every corner and the model's sweeps, outside CI) | 3 corners | 6.1 at tt; 13.0 for slow and fast together | `make sweep` into doc/sweep | |
 
-The CI run took 52.5 minutes of wall time and 290.8 CPU minutes (262.2 for the macro's configuration,
-28.6 for the demodulator's), and no run came above 26.8 CPU minutes against the 30 allowed for one
-run (read every 15 s, so up to a quarter minute more). The machine ran every frame about an eighth
-slower that day than in the clean-clone run of bffc5dc, which took 241.7 CPU minutes before the
-threshold change added demod_top and the model's 50% notches (rf_decode at +10 dBm 23.1 to 23.6
-against 26.1 to 26.6). A 2 us slice of rf_decode at tt, run alone, took 33.3 CPU seconds before
-the run of bffc5dc and 37.4 after the run of 0229294, so the machine itself had slowed. On such a
-day the budget of 300 keeps only 3% of spare. The seven locked
+The CI run of fe80e06 took 49.5 minutes of wall time and 267.9 CPU minutes (244.7 for the macro's
+configuration, 23.3 for the demodulator's), and no run took more than 25.4 minutes of wall time
+against the 30 CPU minutes allowed for one run. The comparator bench's 10 ns steps cost about 6 CPU
+minutes more than its former 20 ns steps (30 samples at about 25 against 12 CPU seconds, one
+sample run alone at tt). The CI run of 0229294 had taken 290.8 CPU minutes, with
+the machine about an eighth slower that day than in the clean-clone run of bffc5dc (a 2 us slice of
+rf_decode at tt, run alone, took 33.3 CPU seconds before the run of bffc5dc and 37.4 after the run
+of 0229294). On such a day the budget of 300 keeps only 3% of spare. The seven locked
 rf_decode runs take three fifths of the whole. `.ci/run` gives the demodulator's configuration a
 quarter of the cores and the macro's the rest, so no more ngspice runs than cores share the machine.
 `scripts/cpu_minutes.py` prints the CPU minutes of each configuration and the wall minutes of every
