@@ -88,8 +88,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Both configurations' figures come from a clean-clone CI run of commit fe80e06 (the "CI run").
-Minimum and maximum are taken over tt, slow and fast, or over the mismatch
+Every figure comes from the clean-clone CI run of commit fe80e06 (``bash .ci/run``, the "CI run")
+unless its row says otherwise. Minimum and maximum are taken over tt, slow and fast, or over the mismatch
 samples at tt where the row says so, and typical is tt. "Reduced" marks runs that hold the
 demodulator's layout through its reduced extraction with every other block's schematic,
 "schematic" runs on schematics alone, and "model" the demodulator model of haawakefront/model.py.
